@@ -1,0 +1,74 @@
+// Directed check of the sequencer schedule against a behavioural electrode and oscillator.
+`timescale 1ns / 1ps
+
+module seq_schedule_tb;
+  logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, comp = 1'b0, fosc = 1'b0;
+  logic en, sign, pk_rst, pk_trk, sel_ref, osc_en, gclk, done, busy, ovr, nozc;
+  logic [7:0]  therm;
+  logic [12:0] zratio, np, nref;
+  logic [11:0] phase;
+
+  sarzo_seq dut (.*);
+
+  always #500 clk = ~clk;
+
+  // voltage crossings follow the current crossings after the lag
+  real lag_us;
+  real f_peak_hz, f_ref_hz;
+  always @(sign) comp <= #(lag_us * 1000.0) sign;
+  always begin
+    #(0.5e9 / ((sel_ref === 1'b1) ? f_ref_hz : f_peak_hz));
+    fosc = osc_en ? ~fosc : 1'b0;
+  end
+
+  integer passed = 0, failed = 0;
+
+  task automatic check(input string name, input bit ok);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL %s", name);
+    end
+  endtask
+
+  task automatic run(input real lag, input real f_peak, input real f_ref);
+    real expect_ratio;
+    lag_us = lag;
+    f_peak_hz = f_peak;
+    f_ref_hz = f_ref;
+    @(posedge clk) start <= 1'b1;
+    @(posedge clk) start <= 1'b0;
+    wait (!done);
+    wait (done);
+    @(posedge clk);
+    #10;
+    expect_ratio = 1024.0 * f_peak / f_ref;
+    $display("lag %0.1f us: phase %0d (%0.1f), zratio %0d (%0.1f), np %0d, nref %0d, ovr %b, nozc %b",
+             lag, $signed(phase), 4.0 * lag, zratio, expect_ratio, np, nref, ovr, nozc);
+    check("phase", $signed(phase) >= $rtoi(4.0 * lag) - 3 && $signed(phase) <= $rtoi(4.0 * lag) + 3);
+    check("zratio", zratio >= $rtoi(expect_ratio * 0.99) - 2 && zratio <= $rtoi(expect_ratio * 1.01) + 2);
+    check("nozc", nozc == 1'b0);
+    check("ovr", ovr == (f_peak / f_ref >= 4.5));
+    check("en low after done", en == 1'b0);
+  endtask
+
+  // the sine stops only on its negative crest, with no edge window open
+  always @(negedge sign) if (therm == 8'h00 && busy && pk_trk) begin
+    failed++;
+    $display("FAIL sine stopped while tracking");
+  end
+
+  initial begin
+    lag_us = 0.0;
+    f_peak_hz = 70.7e3;
+    f_ref_hz = 100e3;
+    #2000 rst_n = 1'b1;
+    run(128.5, 70.7e3, 100e3);
+    run(0.5, 60.0e3, 100e3);
+    run(250.5, 100e3, 100e3);
+    run(30.5, 400e3, 100e3);
+    run(30.5, 460e3, 100e3);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+endmodule
