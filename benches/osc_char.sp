@@ -19,7 +19,7 @@ xbias vdd 0 en itap vbp vbn bias
 * controls from standard cells
 von ons 0 pwl(0 0 5u 0 5.005u {vdd})
 xbon ons 0 0 vdd vdd on sky130_fd_sc_hd__buf_1
-vsel sels 0 pwl(0 0 425u 0 425.005u {vdd})
+vsel sels 0 pwl(0 0 445u 0 445.005u {vdd})
 xbsel sels 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_1
 
 * held peak on a 10 pF kit cap: 70.7 mV, then 400 mV, then 50 mV
@@ -34,7 +34,7 @@ xload fosc 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 
 .control
 save v(fosc) v(half) v(hold) i(vddo)
-tran 10n 520u 0 10n
+tran 10n 560u 0 10n
 
 * idle current with on low
 meas tran idd_off avg i(vddo) from=1u to=4u
@@ -42,24 +42,24 @@ meas tran idd_off avg i(vddo) from=1u to=4u
 * Each frequency is taken over whole periods, and a window that runs past its
 * segment fails its figure rather than borrow edges from the next input.
 meas tran tpk1 when v(fosc)=v(half) rise=1 td=120u
-meas tran tpk2 when v(fosc)=v(half) rise=6 td=120u
+meas tran tpk2 when v(fosc)=v(half) rise=5 td=120u
 meas tran t4001 when v(fosc)=v(half) rise=1 td=225u
-meas tran t4002 when v(fosc)=v(half) rise=21 td=225u
+meas tran t4002 when v(fosc)=v(half) rise=16 td=225u
 meas tran t501 when v(fosc)=v(half) rise=1 td=315u
 meas tran t502 when v(fosc)=v(half) rise=5 td=315u
-meas tran tref1 when v(fosc)=v(half) rise=1 td=445u
-meas tran tref2 when v(fosc)=v(half) rise=7 td=445u
+meas tran tref1 when v(fosc)=v(half) rise=1 td=465u
+meas tran tref2 when v(fosc)=v(half) rise=6 td=465u
 meas tran tfall when v(fosc)=v(half) fall=1 td=tref1
 meas tran idd_ref avg i(vddo) from=tref1 to=tref2
 
-let f_ref_khz = 6/(tref2 - tref1)*1e-3
-let f_pk_khz = 5/(tpk2 - tpk1)*1e-3
-let f_400_khz = 20/(t4002 - t4001)*1e-3
+let f_ref_khz = 5/(tref2 - tref1)*1e-3
+let f_pk_khz = 4/(tpk2 - tpk1)*1e-3
+let f_400_khz = 15/(t4002 - t4001)*1e-3
 let f_50_khz = 4/(t502 - t501)*1e-3
 let ratio_err_pct = ((f_pk_khz/f_ref_khz)/0.707 - 1)*100
 let ratio400_err_pct = ((f_400_khz/f_ref_khz)/4 - 1)*100
 let ratio50_err_pct = ((f_50_khz/f_ref_khz)/0.5 - 1)*100
-let duty_pct = (tfall - tref1)/((tref2 - tref1)/6)*100
+let duty_pct = (tfall - tref1)/((tref2 - tref1)/5)*100
 let idd_ua = -idd_ref*1e6
 let idd_off_na = -idd_off*1e9
 
@@ -78,8 +78,10 @@ while k < 12
   meas tran ta when v(fosc)=v(half) rise=$&k td=5u
   let kn = k + 1
   meas tran tb when v(fosc)=v(half) rise=$&kn td=5u
-  if abs((tb - ta)/per_pk - 1) > 0.01
-    let tsettle = tb
+  if tb < 200u
+    if abs((tb - ta)/per_pk - 1) > 0.01
+      let tsettle = tb
+    end
   end
   let k = k + 1
 end
@@ -91,10 +93,10 @@ end
 if t4002 < 285u
   print f_400_khz ratio400_err_pct td_ns
 end
-if t502 < 425u
+if t502 < 445u
   print f_50_khz ratio50_err_pct
 end
-if tref2 < 520u
+if tref2 < 560u
   print f_ref_khz duty_pct idd_ua
 end
 print idd_off_na

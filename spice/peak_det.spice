@@ -16,16 +16,16 @@ xein enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 
 * input pair, hold on the diode side
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ one 100 nA unit
-xm1 da hold tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ subthreshold pair
-xm2 x vf tail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ subthreshold pair
-xpa da da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ long L against offset
-xpb x da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ long L against offset
+xm1 da hold tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ long L against dibl offset
+xm2 x vf tail vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ long L against dibl offset
+xpa da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ long L against dibl offset
+xpb x da vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=4 ad=1.25 as=1.25 pd=9.18 ps=9.18 nf=1 $ cancels systematic offset
 
 * Only the excess of the vf side reaches the diode, so the charging current
 * is zero or positive and the hold node is the loop's one dominant pole.
-xmd x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 nf=1 $ small gate for fast x
-xmc1 n1 x vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 nf=1 $ two copies, l=1 cuts leakage
-xmc2 n1 x vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 nf=1 $ two copies, l=1 cuts leakage
+xmd x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ weak diode, x rises little to cut off
+xmc1 n1 x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ two copies of the diode
+xmc2 n1 x vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 $ two copies of the diode
 
 * Guarded switch: in hold n1 is parked on vmid and the gate sits at vdd,
 * well above both channel ends, so the switch is off with reverse gate drive.

@@ -3,7 +3,7 @@
 .include sine_unfold.spice
 
 .subckt sine_gen vdd vss en mir_on iin therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign vbp vbn itap el
-xarray vss iin idiode b0 b1 b2 b3 b4 b5 b6 b7 tap istbp istbn sine_array
-xunfold vdd vss en mir_on iin idiode b0 b1 b2 b3 b4 b5 b6 b7 tap istbp istbn
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign vbp vbn itap el sine_unfold
+xarray vss iin idiode b0 b1 b2 b3 b4 b5 b6 b7 itap istbp istbn sine_array
+xunfold vdd vss en mir_on iin idiode b0 b1 b2 b3 b4 b5 b6 b7 istbp istbn
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign vbp vbn el sine_unfold
 .ends sine_gen
