@@ -12,7 +12,9 @@ istim 0 iin 1u
 rstim iin 0 1g
 
 * 1 MHz clock, reset and start through their source resistance
-* nclk clock pulses, so a deck can stop the clock
+* The clock stops after nclk pulses, so that a deck can stop it. It stays an analog
+* pulse into a bridge: an XSPICE digital clock runs Icarus ahead of a rejected analog
+* time step ("time reversal"), which corrupts the sequencer's state.
 vclks clks 0 pulse(0 {vdd} 1u 2n 2n 498n 1u {nclk})
 rclk clks clk_a 1k
 vrsts rsts 0 pwl(0 0 2.2u 0 2.202u {vdd})

@@ -19,7 +19,7 @@ rmid vmids vmid 100
 vel el vmid 0
 
 * controls through 1 kOhm, sign falls at 400 us
-* the 30 pF array gate and the cascode biases take about 150 us to start
+* el settles about 100 us after en, mostly the sink standby charging its 6 pF gate
 ven enr 0 pwl(0 0 1u 0 1.005u {vdd})
 ren enr en 1k
 vmir mir_onr 0 {vdd}
@@ -41,6 +41,9 @@ xbias vddb 0 en itap vbp vbn bias
 xgen vdd 0 en mir_on iin therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign vbp vbn itap el sine_gen
 
 .save i(vel) i(viin)
+* Gear, because trapezoidal steps leave an undamped alternation of about
+* 0.4% in i(vel), as el sits on ideal sources.
+.option method=gear
 .tran 0.5u 600u
 
 .control
@@ -48,21 +51,25 @@ run
 let isrc = i(vel)
 let isnk = -i(vel)
 let iref = i(viin)
-meas tran el_src find isrc at=399u
-meas tran el_src0 find isrc at=349u
-meas tran in_src find iref at=399u
-meas tran el_snk find isnk at=599u
-meas tran el_snk0 find isnk at=549u
-meas tran in_snk find iref at=599u
 
-* print only settled ratios
-if abs(el_src - el_src0) < 1e-3 * el_src
-  let ratio = el_src / in_src
-  print ratio
-end
-if abs(el_snk - el_snk0) < 1e-3 * el_snk
-  let ratio_sink = el_snk / in_snk
-  print ratio_sink
+* 10 us averages, each read twice 50 us apart
+meas tran el_src avg isrc from=389u to=399u
+meas tran el_src0 avg isrc from=339u to=349u
+meas tran in_src avg iref from=389u to=399u
+meas tran el_snk avg isnk from=589u to=599u
+meas tran el_snk0 avg isnk from=539u to=549u
+meas tran in_snk avg iref from=589u to=599u
+
+let ratio = el_src / in_src
+let ratio_sink = el_snk / in_snk
+let settle_ppm = max(abs(el_src - el_src0) / el_src, abs(el_snk - el_snk0) / el_snk) * 1e6
+print ratio
+print ratio_sink
+print settle_ppm
+
+* A read that still moves by 100 ppm voids the run rather than dropping the sample.
+if settle_ppm > 100
+  echo Error: el current not settled at the ratio read
 end
 .endc
 

@@ -49,6 +49,9 @@ xbias vddb 0 en itap vbp vbn bias
 xgen vdd 0 en mir_on iin therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign vbp vbn itap el sine_gen
 
 .save i(vel) i(vdd) i(viin)
+* Gear, because trapezoidal steps leave an undamped alternation in i(vel)
+* after every fast edge, as el sits on ideal sources.
+.option method=gear
 .tran 0.05u 1184u
 
 .control
@@ -78,17 +81,23 @@ while s < 33
   let s = s + 1
 end
 
-* handover, last time outside 10% of the new step-0 level
+* handover after each sign edge
+* settle is the last time outside 10% of the new step-0 level, cross the
+* last time on the old side of half that level
 let tt = time
 let iel = i(vel)
 let ta = t0 + 16 * ts
+let window = (tt gt ta) * (tt lt ta + 30e-6)
 let band = abs(iel - level[16]) gt abs(0.1 * level[16])
-let late = band * (tt gt ta) * (tt lt ta + 30e-6) * tt
-let h16 = (vecmax(late) - ta) * 1e6
+let h16 = (vecmax(band * window * tt) - ta) * 1e6
+let early = iel gt 0.5 * level[16]
+let c16 = (vecmax(early * window * tt) - ta) * 1e6
 let tb = t0 + 32 * ts
+let window = (tt gt tb) * (tt lt tb + 30e-6)
 let band = abs(iel - level[32]) gt abs(0.1 * level[32])
-let late = band * (tt gt tb) * (tt lt tb + 30e-6) * tt
-let h0 = (vecmax(late) - tb) * 1e6
+let h0 = (vecmax(band * window * tt) - tb) * 1e6
+let early = iel lt 0.5 * level[32]
+let c0 = (vecmax(early * window * tt) - tb) * 1e6
 
 * supply over one period, less the current sourced into el
 let ipos = iel * (iel gt 0)
@@ -101,18 +110,14 @@ if bad = 0
   let step_err_pct = worst
   print step_err_pct
   print worst_step
-  if h16 gt 0
-    let handover_down_us = h16
-    print handover_down_us
-  end
-  if h0 gt 0
-    let handover_up_us = h0
-    print handover_up_us
-  end
-  if h16 gt 0 & h0 gt 0
-    let handover_us = max(h16, h0)
-    print handover_us
-  end
+  let handover_down_us = h16
+  let handover_up_us = h0
+  let handover_us = max(h16, h0)
+  print handover_down_us handover_up_us handover_us
+  let cross_down_us = c16
+  let cross_up_us = c0
+  let cross_us = max(c16, c0)
+  print cross_down_us cross_up_us cross_us
   let supply_ua = (idd_avg - ipos_avg) * 1e6
   print supply_ua
 end

@@ -42,6 +42,10 @@ module sarzo_seq (
   localparam int NREF_OPEN    = NP_READ + 32;
   localparam int NREF_CLOSE   = NREF_OPEN + 4096;
   localparam int NREF_READ    = NREF_CLOSE + 64;
+  // The guard clock runs only while the output mirrors may carry the sine: from 64 clocks
+  // before the first step, so that mir_on has risen, to 64 clocks after the last.
+  localparam int GUARD_START  = SINE_START - 64;
+  localparam int GUARD_STOP   = SINE_STOP + 64;
   localparam int WINDOW_LEAD  = 64;
   localparam int WINDOW_LAG   = 320;
   // The count is taken from the tick one clock before the capture edge, so of the
@@ -109,9 +113,9 @@ module sarzo_seq (
       en      <= running && !finished;
       pk_rst  <= !running || tick < 14'(PEAK_RELEASE) - 14'd1;
       pk_trk  <= running && tick >= 14'(MEASURE) - 14'd1 && tick < 14'(MEASURE_END) - 14'd1;
-      osc_en  <= running && tick >= 14'(MEASURE_END) - 14'd1 && tick < 14'(NREF_READ) - 14'd1;
-      sel_ref <= running && tick >= 14'(NP_READ) - 14'd1 && tick < 14'(NREF_READ) - 14'd1;
-      gclk    <= running && tick[1];
+      osc_en  <= running && tick >= 14'(MEASURE_END) - 14'd1 && tick < 14'(NREF_READ);
+      sel_ref <= running && tick >= 14'(NP_READ) - 14'd1 && tick < 14'(NREF_READ);
+      gclk    <= running && tick[1] && tick >= 14'(GUARD_START) && tick < 14'(GUARD_STOP);
     end
   end
 

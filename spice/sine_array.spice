@@ -1,6 +1,6 @@
 * sine_array: matched nfet unit array of the sine generator
 .subckt sine_array vss iin idiode b0 b1 b2 b3 b4 b5 b6 b7 itap istbp istbn
-* every unit w=2 l=8, sized for 0.25% sigma over the 100-unit groups
+* every unit w=4 l=16, about 1.1% sigma alone and 0.11% over a 100-unit group
 * unit quantisation and matching set the 10 nA unit, so never merge units
 
 * reference diode, 100 units

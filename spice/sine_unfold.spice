@@ -39,7 +39,7 @@ xbda vca vca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=
 xbpn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xbdn1 vcn vcn vcnx vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xbdn2 vcnx vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* vcp leaves about 0.25 V across the source mirror
+* vcp leaves about 0.3 V across the source mirror at full current
 xbnp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * two long pfets in series act as one diode of twice the length
 xbdp1 vcp vcp vcpx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -83,7 +83,7 @@ xsd7 vdd thermb7 c7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xsgp gp sign sum vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 xsgr gr signb sum vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 
-* source mirror 1:10, units w=2 l=8 for matching
+* source mirror 1:10, units w=4 l=16 for the peak ratio matching
 xpi1 pm1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xpi2 pm1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xpic gp vcp pm1 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
@@ -117,7 +117,7 @@ xro1 rm2 gr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=
 xro2 rm2 gr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xroc gn vcp rm2 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
-* sink mirror 1:10, units w=4 l=4
+* sink mirror 1:10, units w=8 l=8, the area of a source unit
 xni1 nm1 gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 xni2 nm1 gn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 xnic gn vcn nm1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -151,11 +151,25 @@ xoffn gn runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * en low grounds the array gate, so every tap is off
 xoffa iin enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
+* handover kick
+* Each cap puts the gate charge of a standby to step-0 swing on its mirror
+* gate at the sign edge. Left to the 50 to 150 nA mirror currents, the 6 pF
+* gates take several microseconds and the el crossing comes late.
+* kickb has long channels for edges of about 100 ns, because a faster kick
+* couples through the mirror drains into the cascodes and spikes el.
+xkip kickb sign vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xkin kickb sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* each cap is about node capacitance x gate swing / vdd (gp 6.4 pF x 70 mV)
+xkp gp kickb sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+xkr gr sign sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xkn gn kickb sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
+
 * estimated wire loads
 cw1 iin vss 20f
 cw2 gp vss 10f
 cw3 gn vss 10f
 cw4 sum vss 10f
 cw5 el vss 20f
+cw6 kickb vss 10f
 
 .ends sine_unfold

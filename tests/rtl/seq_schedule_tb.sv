@@ -58,6 +58,26 @@ module seq_schedule_tb;
     $display("FAIL sine stopped while tracking");
   end
 
+  // each count is read 64 clocks after its window closes, with the oscillator still
+  // running, and no count moves in the last 16 of those clocks
+  logic [12:0] np_late, nref_late;
+  always @(posedge clk) begin
+    if (dut.running && dut.tick == 14'(dut.NP_READ - 16)) np_late <= dut.np_count;
+    if (dut.running && dut.tick == 14'(dut.NREF_READ - 16)) nref_late <= dut.nref_count;
+    if (dut.running && dut.tick == 14'(dut.NP_READ)) begin
+      check("np read after its guard", dut.NP_READ - dut.NP_CLOSE >= 64);
+      check("np stable before read", dut.np_count == np_late);
+      check("oscillator on at np read", osc_en == 1'b1);
+    end
+    if (dut.running && dut.tick == 14'(dut.NREF_READ)) begin
+      check("nref read after its guard", dut.NREF_READ - dut.NREF_CLOSE >= 64);
+      check("nref stable before read", dut.nref_count == nref_late);
+      check("oscillator on at nref read", osc_en == 1'b1);
+      check("reference still selected at nref read", sel_ref == 1'b1);
+      check("en high at nref read", en == 1'b1);
+    end
+  end
+
   initial begin
     lag_us = 0.0;
     f_peak_hz = 70.7e3;

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Turn a whole-circuit run's result bits and supply averages into |Z|, phase and supply figures.
+
+The deck writes readout.txt (one "name value" line each) into its run folder, $SIGNOFF_DIR.
+Usage: readout.py R_OHM C_FARAD [FILE]   (C = 0 for a resistor alone)
+"""
+
+import math
+import os
+import sys
+
+CLOCK_HZ = 1e6
+SINE_HZ = CLOCK_HZ / 1024
+FULL_SCALE_OHM = 10e3
+WIDTHS = {"zratio": 13, "phase": 12, "np": 13, "nref": 13}
+FLAGS = ("done", "ovr", "nozc")
+CURRENTS = ("idd_sine", "iel_sine", "idd_count", "iel_count")
+
+
+class ReadoutError(Exception):
+    pass
+
+
+def parse(text):
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ReadoutError(f"line {number}: expected 'name value', got {line!r}")
+        name, value = fields
+        if name in values:
+            raise ReadoutError(f"line {number}: {name} given twice")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise ReadoutError(f"line {number}: {value!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise ReadoutError(f"line {number}: {name} is {value}")
+    return values
+
+
+def bit(values, name, vdd):
+    if name not in values:
+        raise ReadoutError(f"{name} is missing")
+    level = values[name] / vdd
+    if level < 0.1:
+        return 0
+    if level > 0.9:
+        return 1
+    raise ReadoutError(f"{name} sits at {values[name]:.3f} V, between the logic levels")
+
+
+def word(values, name, width, vdd):
+    return sum(bit(values, f"{name}{k}", vdd) << k for k in range(width))
+
+
+def signed(value, width):
+    return value - (1 << width) if value >> (width - 1) else value
+
+
+def load(r_ohm, c_farad):
+    """|Z| in ohms and the voltage lag in pi rad of R parallel with C at the sine frequency."""
+    wrc = 2 * math.pi * SINE_HZ * r_ohm * c_farad
+    return r_ohm / math.hypot(1, wrc), math.atan(wrc) / math.pi
+
+
+def figures(values, r_ohm, c_farad):
+    vdd = values.get("vdd")
+    if vdd is None or vdd <= 0:
+        raise ReadoutError("vdd is missing or not positive")
+    out = {name: word(values, name, width, vdd) for name, width in WIDTHS.items()}
+    out["phase"] = signed(out["phase"], WIDTHS["phase"])
+    for name in FLAGS:
+        out[name] = bit(values, name, vdd)
+
+    # |Z| and phase only from a finished, valid measurement
+    if out["done"] and not out["ovr"] and not out["nozc"]:
+        zmag, lag = load(r_ohm, c_farad)
+        out["zmag_kohm"] = out["zratio"] / 1024 * FULL_SCALE_OHM / 1e3
+        out["zmag_err_pct"] = (out["zratio"] / 1024 * FULL_SCALE_OHM / zmag - 1) * 100
+        out["phase_err_pirad"] = out["phase"] / 2048 - lag
+
+    # supply less the current delivered into el, worst of the two phases
+    for name in CURRENTS:
+        if name not in values:
+            raise ReadoutError(f"{name} is missing")
+    sine = (values["idd_sine"] - values["iel_sine"]) * 1e6
+    count = (values["idd_count"] - values["iel_count"]) * 1e6
+    out["sine_ua"] = sine
+    out["count_ua"] = count
+    out["supply_ua"] = max(sine, count)
+    return out
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        print(__doc__.strip().splitlines()[-1], file=sys.stderr)
+        return 2
+    r_ohm, c_farad = float(argv[1]), float(argv[2])
+    if len(argv) == 4:
+        path = argv[3]
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("readout: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, "readout.txt")
+    try:
+        with open(path) as handle:
+            out = figures(parse(handle.read()), r_ohm, c_farad)
+    except (OSError, ReadoutError) as error:
+        print(f"readout: {error}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

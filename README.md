@@ -1,0 +1,80 @@
+# Sarzo
+
+Sarzo is a microwatt electrode-impedance monitor for an implantable stimulator, on SKY130. It
+drives a 10 uA stepped sine current at 977 Hz into the electrode, and reports the magnitude and
+phase of the electrode-tissue impedance from a peak detector, a zero-crossing comparator and a
+V-to-I converter that times a relaxation oscillator. The sine needs no ROM or DAC: a 1 uA input
+current is copied by an array of matched units and steered in thermometer order, so the output
+steps through 10 uA x sin((k + 1/2) pi/16). A SystemVerilog sequencer runs one measurement in
+13.2 ms and reports |Z| = zratio / 1024 x 10 kOhm and the voltage lag in pi rad = phase / 2048.
+
+```
+            iin (1 uA)                                  el ----- electrode (R || C) ---- vmid
+               |                                        |
+        +------v-------+   therm[7:0], sign   +---------+---------+
+        |  sine_array  |--------------------->|    sine_unfold    |  1:10 source and sink,
+        |  100-unit    |   b0..b7, taps       |  steering, sign   |  standby-biased
+        +--------------+                      +---------+---------+
+               | itap                            mir_on |
+        +------v-------+                      +---------+---------+
+        |     bias     | vbp, vbn             |     clk_guard     |<-- gclk
+        +--------------+                      +-------------------+
+                                 el
+                 +---------------+----------------+
+                 |                                |
+        +--------v--------+              +--------v--------+
+        |    peak_det     |--hold--+     |     zc_comp     |--comp--+
+        +-----------------+        |     +-----------------+        |
+                          vref --+ |                                |
+                        +--------v-v------+   ichg, idis   +--------v--------+
+                        |       v2i       |--------------->|    relax_osc    |--fosc--+
+                        +-----------------+                +-----------------+        |
+                                                                                      |
+        sarzo_seq (RTL): sequence, thermometer shift register, edge windows, <--------+
+                         Np and Nref counters, divider -> zratio, phase, ovr, nozc
+```
+
+## Results
+
+Every figure below comes from simulating the schematic (no layout is drawn yet) with the
+sequencer RTL in Icarus through ngspice's d_cosim, under `signoff sim` at the corner named.
+
+| Figure | Limit | tt | Run |
+|---|---|---|---|
+| |Z| error, reference load (10 kOhm parallel 16.3 nF) | within 8% | RESULT_ZMAG | `measure_ref`, whole circuit |
+| phase error, reference load | within 0.02 pi rad | RESULT_PHASE | `measure_ref`, whole circuit |
+| supply current less delivered current | at most 12 uA | RESULT_SUPPLY | `measure_ref`, whole circuit |
+| phase error, 6 kOhm alone | within 0.02 pi rad | RESULT_PHASE6K | `measure_6k`, whole circuit |
+| |Z| error, 6 kOhm alone | within 8% | RESULT_ZMAG6K | `measure_6k`, whole circuit |
+
+RESULT_RUNTIME
+
+The full table over corners is in `build/signoff/sarzo/spec/table.md` after `make test`. What
+is not met or not built yet is listed, with its figure and reason, in `signoff/pending`.
+
+## Using it
+
+The project needs `signoff`, the machine's sign-off command, with ngspice 45 (XSPICE and
+d_cosim with Icarus), Icarus Verilog 13, Python 3 and the sky130A kit under `$PDK_ROOT`.
+`signoff` judges every figure against the specification's locked limits. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | compiles the sequencer for d_cosim |
+| `make measure` | the whole circuit at typical on the reference load, printing |Z| and phase |
+| `make test` | builds, runs `signoff run` on each configuration in `signoff/`, then the project's own tests (`tests/run`) |
+
+CI (`.ci/run`) installs what it needs and runs `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a file: the leaves `sine_array`, `sine_unfold`, `bias`, `peak_det`, `zc_comp`, `v2i`, `relax_osc`, `clk_guard`, and the parents `sine_gen` and `sarzo_core` |
+| `rtl/` | the sequencer `sarzo_seq` |
+| `benches/` | ngspice decks, the whole-circuit harness and the readout of its result bits |
+| `signoff/` | the configuration, its locked limits and the pending list |
+| `tests/` | the sequencer's schedule test and the tests of the measurement scripts |
+| `doc/` | design notes and the design review table |
