@@ -21,6 +21,8 @@ cel el_load vmid 8.15n
 rleak el_load vmid 100meg
 
 * controls through 1 kOhm, 5 ns edges
+* en leads the first step (129 us) by the sequencer's 128 clocks of Wake, because a sine
+* started earlier runs on an array and cascode biases that are still charging.
 ven enr 0 pwl(0 0 1u 0 1.005u {vdd})
 ren enr en 1k
 vmir mir_onr 0 {vdd}
@@ -32,14 +34,16 @@ xgen vdd 0 en mir_on iin therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 
 .control
 save v(el) v(vmid) i(vel)
-tran 0.1u 4700u 0 1u
+tran 0.1u 4810u 0 1u
 
-* el - vmid before the first step, at the largest swing and 64 us after the stop
+* el - vmid before en, at the largest swing and 64 us after the stop
+* Reading before en keeps the charge the output mirrors draw from el while they come up
+* to their standby current.
 let vel = v(el) - v(vmid)
-meas tran vstart find vel at=19u
-meas tran vmax max vel from=20u to=4628u
-meas tran vmin min vel from=20u to=4628u
-meas tran vend find vel at=4692u
+meas tran vstart find vel at=0.5u
+meas tran vmax max vel from=129u to=4737u
+meas tran vmin min vel from=129u to=4737u
+meas tran vend find vel at=4801u
 let swing_mv = (vmax - vmin)/2*1e3
 let residual_mv = (vend - vstart)*1e3
 print swing_mv residual_mv

@@ -100,16 +100,29 @@ Floating operating point on a capacitor alone
 
 Charge left after the sine
    Stopping on the falling zero crossing left the quarter-wave charge of 1.63 nC on the
-   electrode. With the stop at the negative crest, ``sine_charge`` at tt leaves -6.2 mV on
-   8.15 nF after a 200.8 mV swing, that is about -50 pC, or 0.34% of one polarity's charge. The
-   rest comes from a mismatch between the source and sink output mirrors, and the row
-   ``electrode_charge`` stays open.
+   electrode. With the stop at the negative crest, the first ``sine_charge`` run still left
+   -6.4 mV on 8.15 nF at tt, -8.3 mV at ss_cold and -4.8 mV at ff_hot, against a 201 mV swing.
+   Three causes added up. The source and sink gains differed by 0.17 %: the single wide output
+   cascodes (w=80 and w=40) sat a few millivolts off their narrow input cascodes through the
+   model's width terms and bins. The output cascodes are now ten copies of the input cascode,
+   and the sink cascodes are l=2. The bench also started the sine 19 us after ``en``, while the
+   array and cascode biases were still charging; it now starts 128 us after ``en`` as the
+   sequencer does, and reads its starting level before ``en``. The rest, about -1.5 mV, is the
+   charge the output mirrors' gates take when they come up from off to standby. ``sine_charge``
+   now reads -2.15, -2.11 and -2.12 mV at tt, ss_cold and ff_hot.
+
+Mismatch leaves charge too
+   Over the 30 samples of ``sine_match`` at tt, the source and sink gains differ with a sigma of
+   0.92 %, about 135 pC or 17 mV on 8.15 nF after each measurement. The ``electrode_charge`` row
+   runs without mismatch and does not see this. It needs a system remedy, such as shorting
+   ``el`` to ``vmid`` after the sine stops, which the sequence does not have yet.
 
 Start-up
 --------
 
 Slow cascode gate
    The source mirror's cascode gate ``vcp`` is a diode of two w=0.42 l=20 pfets on one 100 nA
-   unit, and it drives a w=80 l=2 cascode. It settles within 0.5 mV only 102 us after enable at
-   tt, and within 10 mV after 75 us. A cascode gate sets no current, so ``startup`` holds it to
-   10 mV, and holds ``vbp`` and ``vbn`` to 0.5 mV.
+   unit, and it drives ten w=8 l=2 cascodes. It settles within 0.5 mV only 102 us after enable
+   at tt. A cascode gate sets no current, so ``startup`` holds the cascode gates to 10 mV, and
+   ``vbp`` and ``vbn`` to 0.5 mV. ``startup`` then reads 78.6, 86.4 and 70.1 us at tt, ss_cold
+   and ff_hot, still set by ``vcp``.
