@@ -122,7 +122,7 @@ Start-up
 
 Slow cascode gate
    The source mirror's cascode gate ``vcp`` is a diode of two w=0.42 l=20 pfets on one 100 nA
-   unit, and it drives ten w=8 l=2 cascodes. It settles within 0.5 mV only 102 us after enable
+   unit, and it drives ten w=8 l=2 cascodes. In the first cut it settled within 0.5 mV only 102 us after enable
    at tt. A cascode gate sets no current, so ``startup`` holds the cascode gates to 10 mV, and
    ``vbp`` and ``vbn`` to 0.5 mV. ``startup`` then reads 78.6, 86.4 and 70.1 us at tt, ss_cold
    and ff_hot, still set by ``vcp``.
