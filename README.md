@@ -36,21 +36,34 @@ steps through 10 uA x sin((k + 1/2) pi/16). A SystemVerilog sequencer runs one m
 
 ## Results
 
-Every figure below comes from simulating the schematic (no layout is drawn yet) with the
-sequencer RTL in Icarus through ngspice's d_cosim, under `signoff sim` at the corner named.
+Every figure below comes from simulating the schematic (no layout is drawn yet) under
+`signoff sim` at the typical corner (tt, 1.8 V, 27 C). The whole-circuit runs simulate every
+analog block as transistors with the sequencer RTL in Icarus through ngspice's d_cosim, for one
+complete measurement of 13.16 ms.
 
 | Figure | Limit | tt | Run |
 |---|---|---|---|
-| |Z| error, reference load (10 kOhm parallel 16.3 nF) | within 8% | RESULT_ZMAG | `measure_ref`, whole circuit |
-| phase error, reference load | within 0.02 pi rad | RESULT_PHASE | `measure_ref`, whole circuit |
-| supply current less delivered current | at most 12 uA | RESULT_SUPPLY | `measure_ref`, whole circuit |
-| phase error, 6 kOhm alone | within 0.02 pi rad | RESULT_PHASE6K | `measure_6k`, whole circuit |
-| |Z| error, 6 kOhm alone | within 8% | RESULT_ZMAG6K | `measure_6k`, whole circuit |
+| Magnitude error, reference load (10 kOhm parallel 16.3 nF) | within 8% | +0.41% (zratio 727) | `measure_ref` |
+| Phase error, reference load | within 0.02 pi rad | +0.0058 pi rad (phase 524) | `measure_ref` |
+| Supply current less the delivered current, worse phase | at most 12 uA | 3.65 uA (sine phase) | `measure_ref` |
+| Phase error, 6 kOhm alone | within 0.02 pi rad | +0.0068 pi rad (phase 14) | `measure_6k` |
+| Magnitude error, 6 kOhm alone | within 8% | +1.07% (zratio 621) | `measure_6k` |
+| Largest step error into +-0.4 V | at most 2% of peak | 0.67% | `sine_steps` |
+| Sigma over mean of the peak-to-input ratio, 30 seeds | below 1% | 0.44% | `sine_match` |
+| Held-peak error over its allowance, 50 to 400 mV | within 1 | -0.07 to +0.11 | `peak_hold` |
+| Start-up, enable to settled bias and a running oscillator | at most 100 us | 78.6 us | `startup` |
+| Electrode current 20 us after the clock stops at the crest | below 10 nA | 0.46 nA | `clock_stop` |
+| Power-down current at 70 C | at most 100 nA (stretch) | 5.8 nA | `powerdown` |
 
-RESULT_RUNTIME
+A whole-circuit run took 48 to 50 minutes of one core at tt (`measure_ref` 48.6 min and
+`measure_6k` 46.7 min of CPU time, on this machine with other runs beside them), against a
+target of 5 minutes. Each clock edge costs ngspice about ten time points among about 600 BSIM4
+devices, so the target is still open. The peak detector, sine and start-up figures were taken
+before the last changes to the V-to-I converter and oscillator, which they do not contain.
 
-The full table over corners is in `build/signoff/sarzo/spec/table.md` after `make test`. What
-is not met or not built yet is listed, with its figure and reason, in `signoff/pending`.
+The full table over the three corners is in `build/signoff/sarzo/spec/table.md` after
+`make test`. What is not met or not built yet is listed, with its figure and reason, in
+`signoff/pending`.
 
 ## Using it
 
