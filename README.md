@@ -36,34 +36,37 @@ steps through 10 uA x sin((k + 1/2) pi/16). A SystemVerilog sequencer runs one m
 
 ## Results
 
-Every figure below comes from simulating the schematic (no layout is drawn yet) under
-`signoff sim` at the typical corner (tt, 1.8 V, 27 C). The whole-circuit runs simulate every
+Every figure below comes from the CI run of `signoff run signoff/sarzo.toml` (`make test`) on a
+clean clone, simulating the schematic, since no layout is drawn yet. The corners are tt (1.8 V,
+27 C), ss_cold (1.7 V, 0 C) and ff_hot (1.9 V, 70 C). The whole-circuit runs simulate every
 analog block as transistors with the sequencer RTL in Icarus through ngspice's d_cosim, for one
 complete measurement of 13.16 ms.
 
-| Figure | Limit | tt | Run |
-|---|---|---|---|
-| Magnitude error, reference load (10 kOhm parallel 16.3 nF) | within 8% | +0.41% (zratio 727) | `measure_ref` |
-| Phase error, reference load | within 0.02 pi rad | +0.0058 pi rad (phase 524) | `measure_ref` |
-| Supply current less the delivered current, worse phase | at most 12 uA | 3.65 uA (sine phase) | `measure_ref` |
-| Phase error, 6 kOhm alone | within 0.02 pi rad | +0.0068 pi rad (phase 14) | `measure_6k` |
-| Magnitude error, 6 kOhm alone | within 8% | +1.07% (zratio 621) | `measure_6k` |
-| Largest step error into +-0.4 V | at most 2% of peak | 0.67% | `sine_steps` |
-| Sigma over mean of the peak-to-input ratio, 30 seeds | below 1% | 0.44% | `sine_match` |
-| Held-peak error over its allowance, 50 to 400 mV | within 1 | -0.07 to +0.11 | `peak_hold` |
-| Start-up, enable to settled bias and a running oscillator | at most 100 us | 78.6 us | `startup` |
-| Electrode current 20 us after the clock stops at the crest | below 10 nA | 0.46 nA | `clock_stop` |
-| Power-down current at 70 C | at most 100 nA (stretch) | 5.8 nA | `powerdown` |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Magnitude error, reference load (10 kOhm parallel 16.3 nF) | within 8% | +0.55% | +1.52% | +0.27% | `measure_ref` |
+| Phase error, reference load (pi rad) | within 0.02 | +0.0049 | +0.0049 | +0.0058 | `measure_ref` |
+| Supply current less the delivered current | at most 12 uA | 3.65 uA | | | `measure_ref` |
+| Phase error, 6 kOhm alone (pi rad) | within 0.02 | +0.0010 | +0.0010 | +0.0010 | `measure_6k` |
+| Magnitude error, 6 kOhm alone | within 8% | +1.73% | +2.05% | +0.59% | `measure_6k` |
+| Largest step error into -0.4 V and +0.4 V (% of peak) | at most 2 | 0.67 | 0.61 | 0.71 | `sine_steps` |
+| Sigma over mean of the peak-to-input ratio, 30 seeds | below 1% | 0.44% | | | `sine_match` |
+| Held-peak error over its allowance, worst of 50 to 400 mV | within 1 | +0.11 | +0.25 | -0.17 | `peak_hold` |
+| Phase margin, peak detector (deg) | at least 45 | 73.2 | 74.0 | 72.1 | `loop_peak` |
+| Phase margin, V-to-I converter (deg) | at least 45 | 71.1 | 70.0 | 73.2 | `loop_v2i` |
+| Start-up, enable to settled bias and a running oscillator | at most 100 us | 78.6 us | 86.4 us | 70.1 us | `startup` |
+| Electrode current 20 us after the clock stops at the crest | below 10 nA | 0.46 nA | 0.56 nA | 0.36 nA | `clock_stop` |
+| Charge left on 8.15 nF after one sine | within 4 mV | -2.15 mV | -2.11 mV | -2.12 mV | `sine_charge` |
+| Power-down current at 70 C (stretch) | at most 100 nA | 5.8 nA | 1.1 nA | 40 nA | `powerdown` |
 
-A whole-circuit run took 48 to 50 minutes of one core at tt (`measure_ref` 48.6 min and
-`measure_6k` 46.7 min of CPU time, on this machine with other runs beside them), against a
-target of 5 minutes. Each clock edge costs ngspice about ten time points among about 600 BSIM4
-devices, so the target is still open. The peak detector, sine and start-up figures were taken
-before the last changes to the V-to-I converter and oscillator, which they do not contain.
+The supply current and the mismatch ratio are specified at tt alone. The last three rows are
+the project's own. A whole-circuit run took 41 to 46 minutes of wall time in that CI run, eight
+runs sharing eight cores, and 47 to 49 minutes of CPU time in single runs at tt (`signoff sim`),
+against a target of 5 minutes. Each clock edge costs ngspice about ten time points among about
+600 BSIM4 devices, so that target is still open.
 
-The full table over the three corners is in `build/signoff/sarzo/spec/table.md` after
-`make test`. What is not met or not built yet is listed, with its figure and reason, in
-`signoff/pending`.
+The full table is left in `build/signoff/sarzo/spec/table.md` by `make test`. What is not met
+or not built yet is listed, with its figure and reason, in `signoff/pending`.
 
 ## Using it
 
