@@ -37,7 +37,7 @@ steps through 10 uA x sin((k + 1/2) pi/16). A SystemVerilog sequencer runs one m
 ## Results
 
 Every figure below comes from the CI run of `signoff run signoff/sarzo.toml` (`make test`) on a
-clean clone, simulating the schematic, since no layout is drawn yet. The corners are tt (1.8 V,
+clean clone of commit 378e975, simulating the schematic, since no layout is drawn yet. The corners are tt (1.8 V,
 27 C), ss_cold (1.7 V, 0 C) and ff_hot (1.9 V, 70 C). The whole-circuit runs simulate every
 analog block as transistors with the sequencer RTL in Icarus through ngspice's d_cosim, for one
 complete measurement of 13.16 ms.
@@ -59,8 +59,8 @@ complete measurement of 13.16 ms.
 | Charge left on 8.15 nF after one sine | within 4 mV | -2.15 mV | -2.11 mV | -2.12 mV | `sine_charge` |
 | Power-down current at 70 C (stretch) | at most 100 nA | 5.8 nA | 1.1 nA | 40 nA | `powerdown` |
 
-The supply current and the mismatch ratio are specified at tt alone. The last three rows are
-the project's own. A whole-circuit run took 41 to 46 minutes of wall time in that CI run, eight
+The supply current and the mismatch ratio are specified at tt alone. The 6 kOhm magnitude,
+clock-stop and electrode-charge rows are the project's own, and power-down is a stretch row. A whole-circuit run took 41 to 46 minutes of wall time in that CI run, eight
 runs sharing eight cores, and 47 to 49 minutes of CPU time in single runs at tt (`signoff sim`),
 against a target of 5 minutes. Each clock edge costs ngspice about ten time points among about
 600 BSIM4 devices, so that target is still open.
