@@ -1,5 +1,5 @@
 clock_stop: clock lost at the current crest in Measure
-* The last clock edge comes at 2190 us, near Measure + 9, where the sine is at its crest and
+* The last rising clock edge comes at 2190 us, near Measure + 9, where the sine is at its crest and
 * 10 uA flows. The guard must then turn both output mirrors off.
 .param nclk=2190
 .include core_harness.inc
@@ -15,7 +15,7 @@ cel el_load vmid 16.3n
 
 .control
 save i(vel) v(gclk) v(en)
-tran 1u 2215u 2100u 2u
+tran 1u 2215u 2100u 0.4u
 
 * el current before the stop, and 20 us after the last clock edge
 let iel = abs(i(vel))

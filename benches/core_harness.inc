@@ -1,6 +1,8 @@
 * Whole-circuit harness: supplies, clock, sequencer RTL, standard-cell drivers and the core
 * Each deck adds its electrode load between el and vmid, and its own .param nclk.
 
+.options klu
+
 * supplies and references
 vsup vdd 0 {vdd}
 vmids vmids 0 {vdd/2}
@@ -12,10 +14,14 @@ istim 0 iin 1u
 rstim iin 0 1g
 
 * 1 MHz clock, reset and start through their source resistance
-* The clock stops after nclk pulses, so that a deck can stop it. It stays an analog
-* pulse into a bridge: an XSPICE digital clock runs Icarus ahead of a rejected analog
-* time step ("time reversal"), which corrupts the sequencer's state.
-vclks clks 0 pulse(0 {vdd} 1u 2n 2n 498n 1u {nclk})
+* The clock rises at 1, 2, 3 ... us with tanh edges of about 45 ns (10 to 90%), and stops
+* low after nclk rising edges. It is a behavioural source because a PULSE corner is a
+* simulator breakpoint that costs about ten time points. With no breakpoint, the bridge
+* sees an edge at the first time point past it, so every deck caps the time step at
+* 0.4 us: each half period then holds a time point, and every edge reaches Icarus once,
+* at most 0.4 us late. An XSPICE digital clock is no way out, because it runs Icarus
+* ahead of a rejected analog time step ("time reversal").
+bclks clks 0 v={(time > 0.75u && time < (nclk + 0.75)*1u) ? vdd/2*(1 + tanh(8*sin(2*pi*1e6*(time - 1u)))) : 0}
 rclk clks clk_a 1k
 vrsts rsts 0 pwl(0 0 2.2u 0 2.202u {vdd})
 rrst rsts rst_a 1k
@@ -26,14 +32,17 @@ rstart starts start_a 1k
 * A single threshold at vdd/2, because an input inside a bridge's unknown band reaches
 * Icarus as a second edge and clocks the counters twice.
 .model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+* Sequencer outputs leave the bridge with 20 ns ramps, about a flop's output slew, into the
+* standard-cell drivers, which sharpen them again. Ramps of 1 ns cost 9% more Newton
+* iterations over the first 1.2 ms at tt.
+.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sarzo_seq.vvp"]
 aclk [clk_a rst_a start_a comp_buf fosc_buf] [clk_d rst_d start_d comp_d fosc_d] tologic
 
-aseq [clk_d rst_d start_d comp_d fosc_d] [en_d therm7_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d sign_d pk_rst_d pk_trk_d sel_ref_d osc_en_d gclk_d zratio12_d zratio11_d zratio10_d zratio9_d zratio8_d zratio7_d zratio6_d zratio5_d zratio4_d zratio3_d zratio2_d zratio1_d zratio0_d phase11_d phase10_d phase9_d phase8_d phase7_d phase6_d phase5_d phase4_d phase3_d phase2_d phase1_d phase0_d np12_d np11_d np10_d np9_d np8_d np7_d np6_d np5_d np4_d np3_d np2_d np1_d np0_d nref12_d nref11_d nref10_d nref9_d nref8_d nref7_d nref6_d nref5_d nref4_d nref3_d nref2_d nref1_d nref0_d done_d busy_d ovr_d nozc_d] sequencer
+aseq [clk_d rst_d start_d comp_d fosc_d] [en_d therm7_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d sign_d el_rst_d pk_rst_d pk_trk_d sel_ref_d osc_en_d gclk_d zratio12_d zratio11_d zratio10_d zratio9_d zratio8_d zratio7_d zratio6_d zratio5_d zratio4_d zratio3_d zratio2_d zratio1_d zratio0_d phase11_d phase10_d phase9_d phase8_d phase7_d phase6_d phase5_d phase4_d phase3_d phase2_d phase1_d phase0_d np12_d np11_d np10_d np9_d np8_d np7_d np6_d np5_d np4_d np3_d np2_d np1_d np0_d nref12_d nref11_d nref10_d nref9_d nref8_d nref7_d nref6_d nref5_d nref4_d nref3_d nref2_d nref1_d nref0_d done_d busy_d ovr_d nozc_d] sequencer
 
 * sequencer outputs through standard cells
-actl [en_d therm0_d therm1_d therm2_d therm3_d therm4_d therm5_d therm6_d therm7_d sign_d pk_rst_d pk_trk_d sel_ref_d osc_en_d gclk_d] [en_q therm0_q therm1_q therm2_q therm3_q therm4_q therm5_q therm6_q therm7_q sign_q pk_rst_q pk_trk_q sel_ref_q osc_en_q gclk_q] toanalog
+actl [en_d therm0_d therm1_d therm2_d therm3_d therm4_d therm5_d therm6_d therm7_d sign_d el_rst_d pk_rst_d pk_trk_d sel_ref_d osc_en_d gclk_d] [en_q therm0_q therm1_q therm2_q therm3_q therm4_q therm5_q therm6_q therm7_q sign_q el_rst_q pk_rst_q pk_trk_q sel_ref_q osc_en_q gclk_q] toanalog
 xdrv_en en_q 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xdrv_therm0 therm0_q 0 0 vdd vdd therm0 sky130_fd_sc_hd__buf_1
 xdrv_therm1 therm1_q 0 0 vdd vdd therm1 sky130_fd_sc_hd__buf_1
@@ -44,6 +53,7 @@ xdrv_therm5 therm5_q 0 0 vdd vdd therm5 sky130_fd_sc_hd__buf_1
 xdrv_therm6 therm6_q 0 0 vdd vdd therm6 sky130_fd_sc_hd__buf_1
 xdrv_therm7 therm7_q 0 0 vdd vdd therm7 sky130_fd_sc_hd__buf_1
 xdrv_sign sign_q 0 0 vdd vdd sign sky130_fd_sc_hd__buf_1
+xdrv_el_rst el_rst_q 0 0 vdd vdd el_rst sky130_fd_sc_hd__buf_1
 xdrv_pk_rst pk_rst_q 0 0 vdd vdd pk_rst sky130_fd_sc_hd__buf_1
 xdrv_pk_trk pk_trk_q 0 0 vdd vdd pk_trk sky130_fd_sc_hd__buf_1
 xdrv_sel_ref sel_ref_q 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_1
@@ -113,5 +123,5 @@ rres_nozc nozc 0 1meg
 
 * core
 xcore vdd 0 iin vmid vref el gclk en therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ sign pk_rst pk_trk sel_ref osc_en comp fosc sarzo_core
++ sign el_rst pk_rst pk_trk sel_ref osc_en comp fosc sarzo_core
 .include ../spice/sarzo_core.spice

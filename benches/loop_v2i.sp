@@ -16,8 +16,8 @@ vhold hold vmid {vin}
 .param vin=0.45
 
 * copies into fixed levels near the oscillator's
-vchg ichg 0 {vdd/2}
-vdis idis 0 0.6
+vchg ichg 0 0.4
+vdis idis 0 0.55
 
 * The feedback node is the resistor top inside the cell, so the loop is read
 * from the node impedance (Blackman): a closed-loop copy, and a copy whose

@@ -19,12 +19,12 @@ xbias vdd 0 en itap vbp vbn bias
 * controls from standard cells
 von ons 0 pwl(0 0 5u 0 5.005u {vdd})
 xbon ons 0 0 vdd vdd on sky130_fd_sc_hd__buf_1
-vsel sels 0 pwl(0 0 445u 0 445.005u {vdd})
+vsel sels 0 pwl(0 0 575u 0 575.005u {vdd})
 xbsel sels 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_1
 
 * held peak on a 10 pF kit cap: 70.7 mV, then 400 mV, then 50 mV
 vref vref vmid 0.1
-vhs hs vmid pwl(0 70.7m 205u 70.7m 205.01u 400m 285u 400m 285.01u 50m)
+vhs hs vmid pwl(0 70.7m 255u 70.7m 255.01u 400m 355u 400m 355.01u 50m)
 rhs hs hold 100k
 xchold hold vmid sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
@@ -34,32 +34,33 @@ xload fosc 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
 
 .control
 save v(fosc) v(half) v(hold) i(vddo)
-tran 10n 560u 0 10n
+tran 10n 740u 0 10n
 
 * idle current with on low
 meas tran idd_off avg i(vddo) from=1u to=4u
 
 * Each frequency is taken over whole periods, and a window that runs past its
-* segment fails its figure rather than borrow edges from the next input.
-meas tran tpk1 when v(fosc)=v(half) rise=1 td=120u
-meas tran tpk2 when v(fosc)=v(half) rise=5 td=120u
-meas tran t4001 when v(fosc)=v(half) rise=1 td=225u
-meas tran t4002 when v(fosc)=v(half) rise=16 td=225u
-meas tran t501 when v(fosc)=v(half) rise=1 td=315u
-meas tran t502 when v(fosc)=v(half) rise=5 td=315u
-meas tran tref1 when v(fosc)=v(half) rise=1 td=465u
-meas tran tref2 when v(fosc)=v(half) rise=6 td=465u
+* segment fails its figure rather than borrow edges from the next input. The
+* segments hold their counts down to ss_cold (54, 300, 38 and 76 kHz).
+meas tran tpk1 when v(fosc)=v(half) rise=1 td=60u
+meas tran tpk2 when v(fosc)=v(half) rise=9 td=60u
+meas tran t4001 when v(fosc)=v(half) rise=1 td=275u
+meas tran t4002 when v(fosc)=v(half) rise=17 td=275u
+meas tran t501 when v(fosc)=v(half) rise=1 td=380u
+meas tran t502 when v(fosc)=v(half) rise=7 td=380u
+meas tran tref1 when v(fosc)=v(half) rise=1 td=600u
+meas tran tref2 when v(fosc)=v(half) rise=9 td=600u
 meas tran tfall when v(fosc)=v(half) fall=1 td=tref1
 meas tran idd_ref avg i(vddo) from=tref1 to=tref2
 
-let f_ref_khz = 5/(tref2 - tref1)*1e-3
-let f_pk_khz = 4/(tpk2 - tpk1)*1e-3
-let f_400_khz = 15/(t4002 - t4001)*1e-3
-let f_50_khz = 4/(t502 - t501)*1e-3
+let f_ref_khz = 8/(tref2 - tref1)*1e-3
+let f_pk_khz = 8/(tpk2 - tpk1)*1e-3
+let f_400_khz = 16/(t4002 - t4001)*1e-3
+let f_50_khz = 6/(t502 - t501)*1e-3
 let ratio_err_pct = ((f_pk_khz/f_ref_khz)/0.707 - 1)*100
 let ratio400_err_pct = ((f_400_khz/f_ref_khz)/4 - 1)*100
 let ratio50_err_pct = ((f_50_khz/f_ref_khz)/0.5 - 1)*100
-let duty_pct = (tfall - tref1)/((tref2 - tref1)/5)*100
+let duty_pct = (tfall - tref1)/((tref2 - tref1)/8)*100
 let idd_ua = -idd_ref*1e6
 let idd_off_na = -idd_off*1e9
 
@@ -78,7 +79,7 @@ while k < 12
   meas tran ta when v(fosc)=v(half) rise=$&k td=5u
   let kn = k + 1
   meas tran tb when v(fosc)=v(half) rise=$&kn td=5u
-  if tb < 200u
+  if tb < 250u
     if abs((tb - ta)/per_pk - 1) > 0.01
       let tsettle = tb
     end
@@ -87,16 +88,16 @@ while k < 12
 end
 let settle_us = (tsettle - 5u)*1e6
 
-if tpk2 < 205u
+if tpk2 < 255u
   print f_pk_khz ratio_err_pct settle_us
 end
-if t4002 < 285u
+if t4002 < 355u
   print f_400_khz ratio400_err_pct td_ns
 end
-if t502 < 445u
+if t502 < 575u
   print f_50_khz ratio50_err_pct
 end
-if tref2 < 560u
+if tref2 < 740u
   print f_ref_khz duty_pct idd_ua
 end
 print idd_off_na

@@ -15,7 +15,7 @@ vddc vddc 0 {vdd}
 
 * Bench time 0 is one step before Measure, so Measure is at 32 us, the late
 * release at 544 us, the end of tracking at 2336 us, the sine stop at 2592 us
-* and the Np window from 2624 us to 6720 us.
+* and the Np window from 2624 us to 3648 us.
 
 * Stepped sine in units of 10 uA with 0.2 us edges. It starts on step 7, reaches
 * step 8 at Measure and stops at the negative crest.
@@ -107,17 +107,17 @@ xcsc csc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 
 .control
 save v(hold) v(vmid) v(el) v(vtrue) i(vddp) v(holdc) v(vmidc) v(elc) v(vtruec)
-tran 0.5u 6720u 0 2u
+tran 0.5u 3648u 0 2u
 
 * release at Measure + 512
 meas tran idd_track avg i(vddp) from=1532u to=2332u
-meas tran vend find v(hold) at=6720u
-meas tran vmend find v(vmid) at=6720u
+meas tran vend find v(hold) at=3648u
+meas tran vmend find v(vmid) at=3648u
 meas tran vtrk find v(hold) at=2336u
 meas tran vmtrk find v(vmid) at=2336u
 meas tran vnp find v(hold) at=2624u
 meas tran vmnp find v(vmid) at=2624u
-meas tran vtrue find v(vtrue) at=6720u
+meas tran vtrue find v(vtrue) at=3648u
 
 let held_mv = (vend - vmend)*1e3
 let track_mv = (vtrk - vmtrk)*1e3
@@ -129,9 +129,9 @@ print held_mv track_mv droop_mv idd_ua err_ratio
 * release at Measure, with the excess held after the first crest
 meas tran vfirstc find v(holdc) at=288u
 meas tran vmfirstc find v(vmidc) at=288u
-meas tran vendc find v(holdc) at=6720u
-meas tran vmendc find v(vmidc) at=6720u
-meas tran vtruec find v(vtruec) at=6720u
+meas tran vendc find v(holdc) at=3648u
+meas tran vmendc find v(vmidc) at=3648u
+meas tran vtruec find v(vtruec) at=3648u
 let crest_overshoot_mv = (vfirstc - vmfirstc - vtruec)*1e3
 let crest_held_mv = (vendc - vmendc)*1e3
 let crest_err_ratio = (vendc - vmendc - vtruec)/(0.015*vtruec + 1.5e-3)

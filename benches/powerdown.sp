@@ -24,6 +24,7 @@ vlow lows 0 0
 rlow lows low_a 1k
 xdrv_trk low_a 0 0 vcell vcell pk_trk sky130_fd_sc_hd__buf_1
 xdrv_sign low_a 0 0 vcell vcell sign sky130_fd_sc_hd__buf_1
+xdrv_el_rst low_a 0 0 vcell vcell el_rst sky130_fd_sc_hd__buf_1
 xdrv_t0 low_a 0 0 vcell vcell therm0 sky130_fd_sc_hd__buf_1
 xdrv_t1 low_a 0 0 vcell vcell therm1 sky130_fd_sc_hd__buf_1
 xdrv_t2 low_a 0 0 vcell vcell therm2 sky130_fd_sc_hd__buf_1
@@ -37,7 +38,7 @@ xrcv_fosc fosc 0 0 vcell vcell fosc_buf sky130_fd_sc_hd__buf_1
 xrcv_comp comp 0 0 vcell vcell comp_buf sky130_fd_sc_hd__buf_1
 
 xcore vdd 0 iin vmid vref el gclk en therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ sign pk_rst pk_trk sel_ref osc_en comp fosc sarzo_core
++ sign el_rst pk_rst pk_trk sel_ref osc_en comp fosc sarzo_core
 
 .control
 save i(vsup)

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Turn a whole-circuit run's result bits and supply averages into |Z|, phase and supply figures.
 
-The deck writes readout.txt (one "name value" line each) into its run folder, $SIGNOFF_DIR.
-Usage: readout.py R_OHM C_FARAD [FILE]   (C = 0 for a resistor alone)
+The deck writes readout.txt (one "name value" line each) into its run folder, $SIGNOFF_DIR,
+and ngspice's rusage report into run.log beside it.
+Usage: readout.py R_OHM C_FARAD [FILE [LOG]]   (C = 0 for a resistor alone)
 """
 
 import math
 import os
+import re
 import sys
 
 CLOCK_HZ = 1e6
@@ -14,7 +16,8 @@ SINE_HZ = CLOCK_HZ / 1024
 FULL_SCALE_OHM = 10e3
 WIDTHS = {"zratio": 13, "phase": 12, "np": 13, "nref": 13}
 FLAGS = ("done", "ovr", "nozc")
-CURRENTS = ("idd_sine", "iel_sine", "idd_count", "iel_count")
+CURRENTS = ("idd_sine", "iel_sine", "idd_tail", "iel_tail", "idd_count", "iel_count")
+FIRST_EDGE_S = 1e-6
 
 
 class ReadoutError(Exception):
@@ -82,34 +85,67 @@ def figures(values, r_ohm, c_farad):
         out["zmag_err_pct"] = (out["zratio"] / 1024 * FULL_SCALE_OHM / zmag - 1) * 100
         out["phase_err_pirad"] = out["phase"] / 2048 - lag
 
-    # supply less the current delivered into el, worst of the two phases
+    # Np against the fosc edges counted on the analog side in its window; the two edge
+    # synchronisers leave each polarity one edge of slack
+    if "np_analog" not in values:
+        raise ReadoutError("np_analog is missing")
+    out["np_edge_diff"] = out["np"] - round(values["np_analog"])
+
+    # clock edge on which done rose, counting the first at 1 us as clock 1
+    # The deck writes 1 s when done never rose, which gives no figure.
+    if "tdone" not in values:
+        raise ReadoutError("tdone is missing")
+    if 0 < values["tdone"] < 0.5:
+        out["done_clock"] = math.floor((values["tdone"] - FIRST_EDGE_S) * CLOCK_HZ) + 1
+
+    # supply less the current delivered into el, worst of the three phases
     for name in CURRENTS:
         if name not in values:
             raise ReadoutError(f"{name} is missing")
-    sine = (values["idd_sine"] - values["iel_sine"]) * 1e6
-    count = (values["idd_count"] - values["iel_count"]) * 1e6
-    out["sine_ua"] = sine
-    out["count_ua"] = count
-    out["supply_ua"] = max(sine, count)
+    for phase in ("sine", "tail", "count"):
+        out[f"{phase}_ua"] = (values[f"idd_{phase}"] - values[f"iel_{phase}"]) * 1e6
+    out["supply_ua"] = max(out["sine_ua"], out["tail_ua"], out["count_ua"])
+    return out
+
+
+RUSAGE = {
+    "tran_points": r"^Transient timepoints = (\d+)$",
+    "tran_iterations": r"^Transient iterations = (\d+)$",
+    "analysis_s": r"^Total analysis time \(seconds\) = ([0-9.]+)$",
+}
+
+
+def run_cost(text):
+    """Time points, Newton iterations and CPU seconds of the transient, from ngspice's rusage."""
+    out = {}
+    for name, pattern in RUSAGE.items():
+        found = re.findall(pattern, text, re.MULTILINE)
+        if len(found) != 1:
+            raise ReadoutError(f"the log gives {len(found)} values of {name}, not one")
+        out[name] = float(found[0])
     return out
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
+    if len(argv) not in (3, 4, 5):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     r_ohm, c_farad = float(argv[1]), float(argv[2])
-    if len(argv) == 4:
+    if len(argv) >= 4:
         path = argv[3]
+        log = argv[4] if len(argv) == 5 else os.path.join(os.path.dirname(path), "run.log")
     else:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             print("readout: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
             return 2
         path = os.path.join(folder, "readout.txt")
+        log = os.path.join(folder, "run.log")
     try:
         with open(path) as handle:
             out = figures(parse(handle.read()), r_ohm, c_farad)
+        with open(log) as handle:
+            out.update(run_cost(handle.read()))
     except (OSError, ReadoutError) as error:
         print(f"readout: {error}", file=sys.stderr)
         return 1

@@ -26,6 +26,8 @@ vmir mir_onr 0 {vdd}
 rmir mir_onr mir_on 1k
 vsign signr 0 pwl(0 {vdd} 400u {vdd} 400.005u 0)
 rsign signr sign 1k
+vrst rstr 0 0
+rrst rstr el_rst 1k
 vtherm thermr 0 {vdd}
 rt0 thermr therm0 1k
 rt1 thermr therm1 1k
@@ -38,7 +40,7 @@ rt7 thermr therm7 1k
 
 * dut
 xbias vddb 0 en itap vbp vbn bias
-xgen vdd 0 en mir_on iin therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign vbp vbn itap el sine_gen
+xgen vdd 0 en mir_on iin therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign el_rst vbp vbn itap el vmid sine_gen
 
 .save i(vel) i(viin)
 * Gear, because trapezoidal steps leave an undamped alternation of about

@@ -27,6 +27,8 @@ vmir mir_onr 0 {vdd}
 rmir mir_onr mir_on 1k
 vsign signr 0 pwl(0 {vdd} 640.000u {vdd} 640.005u 0 1152.000u 0 1152.005u {vdd})
 rsign signr sign 1k
+vrst rstr 0 0
+rrst rstr el_rst 1k
 vt0 therm0r 0 pwl(0 0 128.000u 0 128.005u {vdd})
 rt0 therm0r therm0 1k
 vt1 therm1r 0 pwl(0 0 160.000u 0 160.005u {vdd} 608.000u {vdd} 608.005u 0 672.000u 0 672.005u {vdd} 1120.000u {vdd} 1120.005u 0)
@@ -46,7 +48,7 @@ rt7 therm7r therm7 1k
 
 * dut
 xbias vddb 0 en itap vbp vbn bias
-xgen vdd 0 en mir_on iin therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign vbp vbn itap el sine_gen
+xgen vdd 0 en mir_on iin therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign el_rst vbp vbn itap el vmid sine_gen
 
 .save i(vel) i(vdd) i(viin)
 * Gear, because trapezoidal steps leave an undamped alternation in i(vel)

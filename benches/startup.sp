@@ -28,6 +28,7 @@ vlow lows 0 0
 rlow lows low_a 1k
 xdrv_trk low_a 0 0 vdd vdd pk_trk sky130_fd_sc_hd__buf_1
 xdrv_sign low_a 0 0 vdd vdd sign sky130_fd_sc_hd__buf_1
+xdrv_el_rst low_a 0 0 vdd vdd el_rst sky130_fd_sc_hd__buf_1
 xdrv_t0 low_a 0 0 vdd vdd therm0 sky130_fd_sc_hd__buf_1
 xdrv_t1 low_a 0 0 vdd vdd therm1 sky130_fd_sc_hd__buf_1
 xdrv_t2 low_a 0 0 vdd vdd therm2 sky130_fd_sc_hd__buf_1
@@ -36,14 +37,14 @@ xdrv_t4 low_a 0 0 vdd vdd therm4 sky130_fd_sc_hd__buf_1
 xdrv_t5 low_a 0 0 vdd vdd therm5 sky130_fd_sc_hd__buf_1
 xdrv_t6 low_a 0 0 vdd vdd therm6 sky130_fd_sc_hd__buf_1
 xdrv_t7 low_a 0 0 vdd vdd therm7 sky130_fd_sc_hd__buf_1
-* guard clock of 250 kHz, as the sequencer gives it
-vgclk gclks 0 pulse(0 {vdd} 7u 2n 2n 1.998u 4u)
+* guard clock of 62.5 kHz, as the sequencer gives it
+vgclk gclks 0 pulse(0 {vdd} 7u 2n 2n 7.998u 16u)
 rgclk gclks gclk_a 1k
 xdrv_gclk gclk_a 0 0 vdd vdd gclk sky130_fd_sc_hd__buf_1
 xrcv_fosc fosc 0 0 vdd vdd fosc_buf sky130_fd_sc_hd__buf_1
 
 xcore vdd 0 iin vmid vref el gclk en therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ sign pk_rst pk_trk sel_ref osc_en comp fosc sarzo_core
++ sign el_rst pk_rst pk_trk sel_ref osc_en comp fosc sarzo_core
 
 .control
 save v(xcore.vbp) v(xcore.vbn) v(xcore.xsine.xunfold.vca) v(xcore.xsine.xunfold.vcn)

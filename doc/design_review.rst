@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed twice before any circuit existed. The first review found ten faults,
 which the plan fixed. The second found three more in the sequence, which the sequencer now
-handles. This table keeps each fault with the test or run that covers it today, or the pending
-row it waits under. "Pending" means the part that would show it is not built yet.
+handles. A third review read the changed plan that cut the whole-circuit run time (counting
+windows of 1024 clocks with both oscillator edges counted, a faster oscillator, a slower guard
+clock, the electrode return switch and a breakpoint-free bench clock). It worked its cases by
+hand and in small calculations, and simulated no circuit. This table keeps each fault with
+the test or run that covers it today, or the pending row it waits under. "Pending" means the
+part that would show it is not built yet.
 
 First review
 ------------
@@ -69,9 +73,11 @@ First review
      - A clock stopping in Settle or Measure froze ``therm`` with ``en`` high and left up to
        10 uA DC in the electrode.
      - hazard
-     - ``clk_guard`` turns both output mirrors off after about 10 us without a guard clock edge.
+     - ``clk_guard`` turns both output mirrors off about 12 us after the last guard clock edge.
      - ``clock_stop``: the whole circuit loses its clock at the crest in Measure, and the
-       ``el`` current 20 us later must be below 10 nA (row ``clock_stop``).
+       ``el`` current 20 us later must be below 10 nA (row ``clock_stop``). ``guard_trip`` stops
+       the 62.5 kHz guard clock low and high with the sine at its crest into the reference load
+       (rows ``guard_trip``, 9 to 16 us from the last edge to ``mir_on`` low, and ``guard_off``).
    * - 9
      - About 110 ungated flops cost 2.9 to 3.2 uA, not 2.0 uA.
      - margin
@@ -111,9 +117,15 @@ Second review
        which corrupts the next measurement.
      - wrong |Z| on repeated measurements
      - The sine runs 256 more clocks to its negative crest, so the whole sine carries no net
-       charge.
-     - ``sine_charge`` runs the sequencer's 144 steps into 8.15 nF alone (row
-       ``electrode_charge``); ``tests/run`` checks that the step sequence sums to zero charge.
+       charge. Source and sink mismatch still leaves 17 mV sigma, so a return switch in
+       ``sine_unfold`` ties ``el`` to ``vmid`` while ``el_rst`` is high, from one clock after
+       the sine until 16 clocks after ``en`` falls.
+     - ``sine_charge`` runs the sequencer's 144 steps into 8.15 nF alone and drives ``el_rst``
+       as the sequencer will. It reads what the sine leaves as the switch closes (row
+       ``electrode_charge``) and what is left after it opens (``electrode_residual`` over 30
+       mismatch samples, ``electrode_residual_corners``). ``el_switch`` holds the switch's
+       leakage, reset time and charge injection (``return_leak``, ``return_reset``,
+       ``return_inject``). ``tests/run`` checks that the step sequence sums to zero charge.
        Two back-to-back whole-circuit measurements would take two hours of simulation and are
        not run.
    * - 13
@@ -124,3 +136,91 @@ Second review
        before the read, the mux change or the division.
      - ``tests/run`` checks at both reads that the count has not moved for 16 clocks, that the
        oscillator is still on and the reference still selected.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The comparator and latch delays of the oscillator scale as 1/I and cancel in the ratio,
+       but the R C lift is a fixed time. Sized to cancel 150 ns at 100 mV, it would leave
+       +62 ns at 70.7 mV and -112 ns at 400 mV, -1.7% on the reference load and +22% at
+       400 mV. A constant 15 ns alone gives 2.2% at 400 mV at a fast corner.
+     - blocks ``zmag_ref``
+     - The lift cancels only the part of the delay that does not scale with the current, and
+       ``td_ns`` is the intercept of the period against 1/V. The ratio errors at 50 and
+       400 mV are held directly.
+     - ``osc_char`` rows ``osc_td`` (within 15 ns), ``osc_ratio50`` and ``osc_ratio400``
+       (within 2%) at every corner.
+   * - 15
+     - The start transient -A cos(phi) e^(-t/tau) is zero only at 0 and pi/2 of lag. At
+       0.488 pi (tau 4.2 ms) the held peak is 1.38% low, on top of the oscillator's delay
+       term at the top of the range.
+     - sweep margin
+     - None in the circuit. The model carries the transient.
+     - Pending (``model``, ``model_sweep_misses``).
+   * - 16
+     - With mismatch, source and sink gains differ by 0.92% sigma, 29 nA sigma of DC into
+       ``el``. On a capacitor alone that ramps 3.7 mV a period, 15.6 mV by the last crest, a
+       7.8% sigma error of |Z|. A resistive path (10 kOhm in the reference load) holds it at
+       0.3 mV.
+     - hazard on capacitive loads
+     - None yet. A real electrode has a Faradaic leak, and the return switch clears the
+       charge after each measurement.
+     - Pending: the model with the measured gain mismatch (``model``). ``el_return`` covers
+       the charge after the measurement only.
+   * - 17
+     - ``osc_en`` rises at Measure + 2304 while the sine runs 256 more clocks, so the
+       oscillator and the sine draw together. At the plan's budgets that is 12.3 uA, hidden
+       in an average over the whole sine phase.
+     - could hide a ``supply_current`` miss
+     - The supply row takes the worst of three averages: the sine, its last quarter period
+       (the tail) and the counting phase.
+     - ``supply_current`` (``measure_ref`` prints ``sine_ua``, ``tail_ua`` and ``count_ua``).
+   * - 18
+     - A guard timer of C dV / I with spreads of 20%, 10% and 10% spans 8.1 to 18.2 us
+       against an 8 us refill and a 20 us row, so it could trip while the clock runs or
+       leave 1.8 us to turn off.
+     - hazard for the measure rows and ``clock_stop``
+     - The guard is checked on its own at every corner and crossing.
+     - ``guard_trip`` rows (trip between 9 and 16 us, ``el`` current below 10 nA 20 us after
+       the last edge) at every corner, ``clock_stop`` at every corner, crossings in the
+       corners record.
+   * - 19
+     - A bridge with a band between its thresholds turns a time point inside an edge into a
+       second event, and an extra ``fosc`` edge would add a count that nothing checks.
+       Late clock edges skew launch against sample by up to 0.4 us a delay, which moves the
+       phase budget from 5.35 to 5.75 us.
+     - hazard, minor for phase
+     - Every bridge into Icarus has one threshold at vdd/2. The run checks both paths.
+     - ``done_clock_ref`` and ``done_clock_6k`` (``done`` rises on the clock that Icarus
+       gives, compared in ``tests/run``); ``np_edges_ref`` (Np against the ``fosc`` edges
+       counted on the analog side).
+   * - 20
+     - If the clock stops while ``el_rst`` is high, the electrode stays tied to ``vmid``, and
+       a stimulus that drives ``el`` below -0.6 V while Sarzo is idle turns the open switch on.
+     - minor
+     - None. A closed return switch is the safe state of a stimulator electrode, and every
+       nfet drain already on ``el`` clamps it at -0.6 V. Wider compliance is the later
+       g5v0d10v5 output stage.
+     - Not covered by a test.
+   * - 21
+     - The run time was claimed, not shown: 7.1 ms at the measured point rates gives 6.7 to
+       10.5 minutes.
+     - could miss the 10-minute limit
+     - Time every whole-circuit run at every corner.
+     - The README's run-time table, from the CI run that it names.
+   * - 22
+     - Below about 3 kOhm at the slow corner, ``fosc`` falls under 48 kHz, and the edge
+       synchronisers may still let a count in when it is read 64 clocks after its window.
+     - minor, outside the 5 to 40 kOhm range
+     - None.
+     - Not covered by a test.

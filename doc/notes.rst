@@ -23,14 +23,25 @@ Own test read the wrong line
    so the test could never pass. It now looks for the summary line anywhere in the log.
 
 Whole-circuit run time
-   A whole measurement is 13.16 ms of simulated time. With the clock as an analog pulse, ngspice
-   takes about 40 time points per microsecond (each clock edge costs about ten), at about 4.5
-   Newton iterations a point and 1.4 ms an iteration: the core has about 600 BSIM4 devices, and
-   the kit's model gives each about five internal nodes (3232 equations). These figures come
-   from a 300 us run of ``measure_ref`` at tt. The guard clock now runs only while the sine
-   runs (4.7 ms of the 13.16 ms), since each of its edges also costs about twenty points. A run
-   still takes far longer than 5 minutes (see the README for the measured figure), so that
-   target is still open.
+   The first whole-circuit run simulated 13.16 ms and took 47 to 49 minutes of one core at tt.
+   A PULSE corner is a simulator breakpoint, after which ngspice cuts the step to a tenth of
+   the gap to the next corner, so each clock edge cost about ten time points, and each edge of
+   the 250 kHz guard clock about 24 more, with many rejected steps. On 500 us of
+   ``measure_ref`` at tt we read 44 points a microsecond as built, 26 with an XSPICE
+   ``square`` clock and KLU, 14 with that clock and the guard clock held, and 9 with a
+   breakpoint-free clock and the guard clock held (scratch runs of the schematic). Three
+   changes brought a run under 10 minutes: the counting windows are a quarter as long with
+   both oscillator edges counted, the guard clock is 1/16 of the clock and the guard takes
+   charge on both of its edges, and the bench clock is a tanh-edged behavioural source with
+   the time step capped at 0.4 us. A whole run of ``measure_ref`` then took 508 s at tt and
+   584 s at ss_cold, with the 100 kHz oscillator of that time (scratch runs of the schematic).
+
+Time step cap
+   With no breakpoint on the clock, the step is limited only by the cap, and the run is then
+   dominated by Newton iterations rather than time points (6.5 iterations a point over
+   67,000 points at tt). Capping the step at 0.25 us instead of 0.4 us gave more points and
+   no fewer iterations (561 s against 542 s), and Gear integration took 573 s, so the deck
+   keeps the trapezoidal rule and 0.4 us.
 
 Sine generator
 --------------
@@ -68,7 +79,31 @@ Clock guard
 
 Leak device out of the model's range
    A single w=0.42 l=20 leak nfet made the kit's BSIM model stop with a negative ``Pclm`` at ss.
-   The leak is now two w=0.42 l=8 nfets in series at ``vbn``.
+   The leak then became two w=0.42 l=8 nfets in series at ``vbn``, and has since gone with the
+   change to both clock edges below.
+
+One bucket always on keep
+   When the guard clock was slowed to 62.5 kHz we first refilled ``keep`` on both edges with two
+   buckets in antiphase, each filled from ``vdd`` through pfets, against a 10 nA leak to ``vss``.
+   ``guard_trip`` (tt, schematic) then tripped 35 us after the last edge instead of about 12 us.
+   One bucket is always switched onto ``keep``, so the leak drains the 0.29 pF bucket as well as
+   the 72 fF keep capacitor. The keep capacitor is gone, and the buckets alone set the time.
+
+Pfet switches let go of keep
+   With the buckets as the only capacitance, the guard tripped while the clock still ran (``keep``
+   fell to 0.07 V in ``guard_trip`` at tt, schematic). A pfet switch with its gate at 0 V stops
+   conducting once ``keep`` falls below its threshold (about 0.9 V), so ``keep`` left its bucket
+   and the leak emptied the small capacitance left on ``keep``. The guard is now turned over. Every edge hands ``keep``
+   an empty bucket through nfets, a 20 nA pfet stack at ``vbp`` pulls it up, and the detector
+   trips on a rising ``keep`` at 0.64 to 0.72 V, where nfets still pass.
+
+Trip time over corners
+   With MIM buckets (13 um square) the trip came 8.2 us after the last edge with ff at 1.7 V and
+   70 C, and 12.4 us with ss at 1.9 V and 0 C (``guard_trip``, schematic). Most of the spread is
+   the MIM capacitance, which the corners move up 11.5 % with ss and down 11 % with ff. The buckets
+   are now nfet gate capacitors (w=6.5 l=6.5, gate at ``vdd``), whose oxide follows the process
+   the other way. ``guard_trip`` now reads 11.7 to 12.3 us at tt, ss_cold and ff_hot, and 11.0
+   and 13.0 us at those two crossings.
 
 Peak detector
 -------------
@@ -79,10 +114,12 @@ Held value high
    ff_hot ``peak_hold`` now reads -0.06 to -0.17 of the allowance.
 
 Droop over margin
-   ``droop_mv`` over the Np window is 0.55 to 1.51 mV at ff_hot and up to 1.29 mV at tt,
-   against the plan's 0.5 mV at ff_hot, and grows with the held voltage. ``hold_error`` still
-   passes, because a tracking offset of +0.5 to +1.5 mV partly cancels it, so this is lost margin
-   rather than a miss.
+   With the old 4096-clock Np window, ``droop_mv`` was 0.55 to 1.51 mV at ff_hot against the
+   plan's 0.5 mV, and grew with the held voltage. ``hold_error`` still passed, because a
+   tracking offset of +0.5 to +1.5 mV partly cancelled it. The window is now 1024 clocks, and
+   ``peak_hold`` reads a droop of 0.14 to 0.38 mV at ff_hot (schematic). The tracking offset
+   is then cancelled less, and the worst ``err_ratio`` rose from +0.25 to +0.37 (ss_cold,
+   50 mV), still well inside the allowance.
 
 Release at the crest
    The second review expected an overshoot of about 20 mV if the detector were released with
@@ -109,13 +146,23 @@ Charge left after the sine
    array and cascode biases were still charging; it now starts 128 us after ``en`` as the
    sequencer does, and reads its starting level before ``en``. The rest, about -1.5 mV, is the
    charge the output mirrors' gates take when they come up from off to standby. ``sine_charge``
-   now reads -2.15, -2.11 and -2.12 mV at tt, ss_cold and ff_hot.
+   then read -2.15, -2.11 and -2.12 mV at tt, ss_cold and ff_hot.
 
 Mismatch leaves charge too
    Over the 30 samples of ``sine_match`` at tt, the source and sink gains (its ``ratio`` and
-   ``ratio_sink`` per sample) differ with a sigma of 0.92 %, about 135 pC or 17 mV on 8.15 nF after each measurement. The ``electrode_charge`` row
-   runs without mismatch and does not see this. It needs a system remedy, such as shorting
-   ``el`` to ``vmid`` after the sine stops, which the sequence does not have yet.
+   ``ratio_sink`` per sample) differ with a sigma of 0.92 %, about 135 pC or 17 mV on 8.15 nF after
+   each measurement. The ``electrode_charge`` row runs without mismatch and does not see this.
+   A return switch in ``sine_unfold`` now ties ``el`` to ``vmid`` while ``el_rst`` is high, after
+   the sine and until 16 clocks after ``en`` falls. In ``sine_charge`` at tt over 30 mismatch
+   samples, the sine leaves 19.2 mV sigma (worst -40.5 mV) as the switch closes, and 4.6 uV
+   sigma (worst -14 uV) is left 50 us after it opens.
+
+Operating point read as charge
+   The first ``sine_charge`` run with the switch read +0.75 mV at tt and +9.6 mV at ff_hot. Before
+   ``en``, the idle output mirrors' leakage (96 pA at ff_hot) through the bench's 100 MOhm held
+   ``el`` below ``vmid``, and the closed switch then returned it to ``vmid``, so the bench counted
+   its own offset as charge. The deck now starts ``el`` at ``vmid`` with an initial condition, and
+   reads -0.6 to -2.2 uV at the three corners.
 
 Start-up
 --------
@@ -126,3 +173,38 @@ Slow cascode gate
    at tt. A cascode gate sets no current, so ``startup`` holds the cascode gates to 10 mV, and
    ``vbp`` and ``vbn`` to 0.5 mV. ``startup`` then reads 78.6, 86.4 and 70.1 us at tt, ss_cold
    and ff_hot, still set by ``vcp``.
+
+Layout
+------
+
+Latch-up rule across the array
+   The first cut of ``sine_array`` had substrate taps only in the guard ring around the array
+   (about 190 by 170 um), and Magic's full rules reported 540 LU.2 errors, because every
+   n-diffusion must lie within 15 um of a p-tap. A p-tap strip now runs in every gap between
+   columns and joins the ring at top and bottom. The column pitch grew from 17.3 to 17.8 um
+   for it.
+
+Contacts at the ring corners
+   The kit's guard ring procedure, asked for mcon on all four sides, drew the rows of two sides
+   into each other at every corner (8 errors of ct.2 in KLayout and mcon.2 in Magic, minimum
+   mcon spacing 0.19 um). The ring now has mcon on its left and right sides only, where the
+   source straps land on m1, and the top and bottom sides join them through li.
+
+Port labels on vias
+   Port labels placed at a via centre were moved by Magic onto the via (via3 for the buses,
+   mcon for ``vss``), so they no longer sat on metal. Each bus now carries its label on an m4
+   stub left of its first via, and ``vss`` is on an m1 tab outside the ring.
+
+Converter and oscillator
+------------------------
+
+Oscillator at 200 kHz
+   The changed plan moved the oscillator to about 200 kHz at 100 mV. A 200 kHz version was
+   built: each capacitor charged straight from its own copy of ``v2i``, every bias a copy of
+   the signal current over a sense diode, and a current-starved latch with slow reset gates,
+   because faster ones gave double ``fosc`` edges at the whole-circuit run's coarse steps.
+   ``osc_char`` met every oscillator row with it at tt, ss_cold and ff_hot (schematic), but its
+   coarse run took 47 to 76 time points a period, read a 70.7 mV ratio 9% low at ff_hot and
+   32% low at ff_1v7_hot, and whole-circuit runs of ``measure_ref`` with it had not finished
+   after 20 minutes at any corner. The 100 kHz two-capacitor oscillator stays, so Np and Nref
+   are about half the plan's counts (Nref about 205 at tt), with both edges counted.

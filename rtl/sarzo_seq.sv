@@ -1,9 +1,10 @@
 // Measurement sequencer of the Sarzo impedance monitor.
-// One start runs a fixed schedule of about 13.1k clocks from a single time counter: wake,
+// One start runs a fixed schedule of about 7k clocks from a single time counter: wake,
 // two settling periods of the stepped sine, a measure span that times four voltage zero
 // crossings against the current crossings, then two equal oscillator counting windows on
-// the held peak and on the reference. The pulse counts run in the fosc domain and are read
-// only after a guard span, and a restoring divider then forms zratio = 1024 Np / Nref.
+// the held peak and on the reference. Each count is the sum of a rising-edge and a
+// falling-edge counter in the fosc domain, read only after a guard span, and a restoring
+// divider then forms zratio = 1024 Np / Nref.
 `timescale 1ns / 1ps
 
 module sarzo_seq (
@@ -15,6 +16,7 @@ module sarzo_seq (
   output logic        en,
   output logic [7:0]  therm,
   output logic        sign,
+  output logic        el_rst,
   output logic        pk_rst,
   output logic        pk_trk,
   output logic        sel_ref,
@@ -37,22 +39,28 @@ module sarzo_seq (
   localparam int MEASURE_END  = MEASURE + 2304;
   localparam int SINE_STOP    = MEASURE_END + 256;
   localparam int NP_OPEN      = SINE_STOP + 32;
-  localparam int NP_CLOSE     = NP_OPEN + 4096;
+  localparam int NP_CLOSE     = NP_OPEN + 1024;
   localparam int NP_READ      = NP_CLOSE + 64;
   localparam int NREF_OPEN    = NP_READ + 32;
-  localparam int NREF_CLOSE   = NREF_OPEN + 4096;
+  localparam int NREF_CLOSE   = NREF_OPEN + 1024;
   localparam int NREF_READ    = NREF_CLOSE + 64;
-  // The guard clock runs only while the output mirrors may carry the sine: from 64 clocks
-  // before the first step, so that mir_on has risen, to 64 clocks after the last.
-  localparam int GUARD_START  = SINE_START - 64;
+  // The guard clock runs only while the output mirrors may carry the sine: from the start
+  // of Wake, because the guard turns the mirrors off 12 us after en without an edge and they
+  // need Wake to reach their standby current, to 64 clocks after the last step. It is 1/16
+  // of the clock, and the guard takes charge on both of its edges.
+  localparam int GUARD_START  = 0;
   localparam int GUARD_STOP   = SINE_STOP + 64;
   localparam int WINDOW_LEAD  = 64;
   localparam int WINDOW_LAG   = 320;
   // The count is taken from the tick one clock before the capture edge, so of the
   // synchroniser's two clocks only one is left to take off.
   localparam int CAPTURE_LAG  = 1;
+  // The electrode return switch stays closed this long after en falls, so that it takes
+  // the charge of the output mirrors going off.
+  localparam int RETURN_TAIL  = 16;
 
   logic [13:0] tick;
+  logic [4:0]  tail;
   logic        running, finished, done_pending;
 
   // Time counter
@@ -109,13 +117,24 @@ module sarzo_seq (
       osc_en  <= 1'b0;
       sel_ref <= 1'b0;
       gclk    <= 1'b0;
+      el_rst  <= 1'b0;
+      tail    <= '0;
     end else begin
       en      <= running && !finished;
       pk_rst  <= !running || tick < 14'(PEAK_RELEASE) - 14'd1;
       pk_trk  <= running && tick >= 14'(MEASURE) - 14'd1 && tick < 14'(MEASURE_END) - 14'd1;
       osc_en  <= running && tick >= 14'(MEASURE_END) - 14'd1 && tick < 14'(NREF_READ);
       sel_ref <= running && tick >= 14'(NP_READ) - 14'd1 && tick < 14'(NREF_READ);
-      gclk    <= running && tick[1] && tick >= 14'(GUARD_START) && tick < 14'(GUARD_STOP);
+      gclk    <= running && tick[3] && tick >= 14'(GUARD_START) && tick < 14'(GUARD_STOP);
+
+      // Electrode return: closed in Wake and from one clock after the sine stops, open
+      // from one clock before the first step, and held RETURN_TAIL clocks after en falls.
+      if (running && finished)
+        tail <= 5'(RETURN_TAIL);
+      else if (tail != '0)
+        tail <= tail - 5'd1;
+      el_rst  <= (running && (tick < 14'(SINE_START) - 14'd2 || tick >= 14'(SINE_STOP)))
+                 || (running && finished) || tail > 5'd1;
     end
   end
 
@@ -162,12 +181,13 @@ module sarzo_seq (
     end
   end
 
-  // Pulse counters in the fosc domain
-  // Each window is brought into the fosc domain by two flops and clears asynchronously
-  // from a clk-domain register, so no count is read while it can still change.
+  // Edge counters in the fosc domain
+  // Each window is brought into each edge's domain by two flops, and the counters clear
+  // asynchronously from a clk-domain register, so no count is read while it can still
+  // change. Counting both edges gives half-period resolution.
   logic np_window, nref_window, count_clear;
-  logic [1:0] np_sync, nref_sync;
-  logic [12:0] np_count, nref_count;
+  logic [1:0]  np_sync_rise, nref_sync_rise, np_sync_fall, nref_sync_fall;
+  logic [11:0] np_rise, nref_rise, np_fall, nref_fall;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -185,19 +205,39 @@ module sarzo_seq (
 
   always_ff @(posedge fosc or negedge count_rst_n) begin
     if (!count_rst_n) begin
-      np_sync    <= '0;
-      nref_sync  <= '0;
-      np_count   <= '0;
-      nref_count <= '0;
+      np_sync_rise   <= '0;
+      nref_sync_rise <= '0;
+      np_rise        <= '0;
+      nref_rise      <= '0;
     end else begin
-      np_sync   <= {np_sync[0], np_window};
-      nref_sync <= {nref_sync[0], nref_window};
-      if (np_sync[1] && np_count != '1)
-        np_count <= np_count + 13'd1;
-      if (nref_sync[1] && nref_count != '1)
-        nref_count <= nref_count + 13'd1;
+      np_sync_rise   <= {np_sync_rise[0], np_window};
+      nref_sync_rise <= {nref_sync_rise[0], nref_window};
+      if (np_sync_rise[1] && np_rise != '1)
+        np_rise <= np_rise + 12'd1;
+      if (nref_sync_rise[1] && nref_rise != '1)
+        nref_rise <= nref_rise + 12'd1;
     end
   end
+
+  always_ff @(negedge fosc or negedge count_rst_n) begin
+    if (!count_rst_n) begin
+      np_sync_fall   <= '0;
+      nref_sync_fall <= '0;
+      np_fall        <= '0;
+      nref_fall      <= '0;
+    end else begin
+      np_sync_fall   <= {np_sync_fall[0], np_window};
+      nref_sync_fall <= {nref_sync_fall[0], nref_window};
+      if (np_sync_fall[1] && np_fall != '1)
+        np_fall <= np_fall + 12'd1;
+      if (nref_sync_fall[1] && nref_fall != '1)
+        nref_fall <= nref_fall + 12'd1;
+    end
+  end
+
+  wire [12:0] np_count   = 13'(np_rise) + 13'(np_fall);
+  wire [12:0] nref_count = 13'(nref_rise) + 13'(nref_fall);
+  wire        count_full = np_rise == '1 || np_fall == '1 || nref_rise == '1 || nref_fall == '1;
 
   // Results
   logic [4:0]  div_step;
@@ -250,8 +290,7 @@ module sarzo_seq (
           div_step <= div_step - 5'd1;
         end else begin
           zratio   <= quotient;
-          ovr      <= nref == 0 || 17'(np) * 17'd2 >= 17'(nref) * 17'd9
-                      || np == '1 || nref == '1;
+          ovr      <= nref == 0 || 17'(np) * 17'd2 >= 17'(nref) * 17'd9 || count_full;
           done     <= 1'b1;
           busy     <= 1'b0;
           finished <= 1'b1;

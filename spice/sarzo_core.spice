@@ -8,10 +8,10 @@
 .include relax_osc.spice
 
 .subckt sarzo_core vdd vss iin vmid vref el gclk en therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ sign pk_rst pk_trk sel_ref osc_en comp fosc
++ sign el_rst pk_rst pk_trk sel_ref osc_en comp fosc
 xbias vdd vss en itap vbp vbn bias
-xsine vdd vss en mir_on iin therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign vbp vbn itap el sine_gen
-xguard vdd vss en vbn gclk mir_on clk_guard
+xsine vdd vss en mir_on iin therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign el_rst vbp vbn itap el vmid sine_gen
+xguard vdd vss en vbp gclk mir_on clk_guard
 xpeak vdd vss en vbp vbn el vmid pk_rst pk_trk hold peak_det
 xzc vdd vss en vbp vbn el vmid comp zc_comp
 xv2i vdd vss osc_en vbp vbn hold vref vmid sel_ref ichg idis v2i

@@ -1,6 +1,6 @@
 * sine_unfold: steering, sign switches and cascoded 1:10 output mirrors
 .subckt sine_unfold vdd vss en mir_on iin idiode b0 b1 b2 b3 b4 b5 b6 b7 istbp istbn
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign vbp vbn el
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 sign el_rst vbp vbn el vmid
 
 * control logic
 * run is en and mir_on, it releases both output mirrors
@@ -186,6 +186,17 @@ xkp gp kickb sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
 xkr gr sign sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xkn gn kickb sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
 
+* electrode return switch
+* The driver runs from vdd alone, so the switch stays closed while en falls and the output
+* mirrors go off, and stays open in power-down while the stimulator uses el. A lone nfet
+* suffices, because its source is the lower of el and vmid, never below 0.45 V, and its
+* gate is at 0 V when open.
+xerp rstb el_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xern rstb el_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xegp rstg rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xegn rstg rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+xret el rstg vmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+
 * estimated wire loads
 cw1 iin vss 20f
 cw2 gp vss 10f
@@ -193,5 +204,7 @@ cw3 gn vss 10f
 cw4 sum vss 10f
 cw5 el vss 20f
 cw6 kickb vss 10f
+cw7 vmid vss 10f
+cw8 rstg vss 5f
 
 .ends sine_unfold

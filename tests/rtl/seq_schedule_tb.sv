@@ -3,7 +3,7 @@
 
 module seq_schedule_tb;
   logic clk = 1'b0, rst_n = 1'b0, start = 1'b0, comp = 1'b0, fosc = 1'b0;
-  logic en, sign, pk_rst, pk_trk, sel_ref, osc_en, gclk, done, busy, ovr, nozc;
+  logic en, sign, el_rst, pk_rst, pk_trk, sel_ref, osc_en, gclk, done, busy, ovr, nozc;
   logic [7:0]  therm;
   logic [12:0] zratio, np, nref;
   logic [11:0] phase;
@@ -50,7 +50,21 @@ module seq_schedule_tb;
     check("nozc", nozc == 1'b0);
     check("ovr", ovr == (f_peak / f_ref >= 4.5));
     check("en low after done", en == 1'b0);
+    repeat (20) @(posedge clk);
+    #10;
+    check("return switch open when idle", el_rst == 1'b0);
   endtask
+
+  // the return switch is open whenever the sine drives el, closed through the counts,
+  // and open again once idle
+  always @(posedge clk) begin
+    if (el_rst && (therm != 8'h00 || sign))
+      check("return switch open while the sine runs", 1'b0);
+    if (dut.running && (dut.tick == 14'(dut.NP_OPEN) || dut.tick == 14'(dut.NREF_CLOSE)))
+      check("return switch closed while counting", el_rst == 1'b1);
+    if (dut.running && dut.tick == 14'(dut.SINE_START) - 14'd8)
+      check("return switch closed in wake", el_rst == 1'b1);
+  end
 
   // the sine stops only on its negative crest, with no edge window open
   always @(negedge sign) if (therm == 8'h00 && busy && pk_trk) begin
@@ -81,13 +95,13 @@ module seq_schedule_tb;
   initial begin
     lag_us = 0.0;
     f_peak_hz = 70.7e3;
-    f_ref_hz = 100e3;
+    f_ref_hz = 200e3;
     #2000 rst_n = 1'b1;
-    run(128.5, 70.7e3, 100e3);
-    run(0.5, 60.0e3, 100e3);
-    run(250.5, 100e3, 100e3);
-    run(30.5, 400e3, 100e3);
-    run(30.5, 460e3, 100e3);
+    run(128.5, 141.4e3, 200e3);
+    run(0.5, 120.0e3, 200e3);
+    run(250.5, 200e3, 200e3);
+    run(30.5, 800e3, 200e3);
+    run(30.5, 920e3, 200e3);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -6,7 +6,7 @@ phase of the electrode-tissue impedance from a peak detector, a zero-crossing co
 V-to-I converter that times a relaxation oscillator. The sine needs no ROM or DAC: a 1 uA input
 current is copied by an array of matched units and steered in thermometer order, so the output
 steps through 10 uA x sin((k + 1/2) pi/16). A SystemVerilog sequencer runs one measurement in
-13.2 ms and reports |Z| = zratio / 1024 x 10 kOhm and the voltage lag in pi rad = phase / 2048.
+7.0 ms and reports |Z| = zratio / 1024 x 10 kOhm and the voltage lag in pi rad = phase / 2048.
 
 ```
             iin (1 uA)                                  el ----- electrode (R || C) ---- vmid
