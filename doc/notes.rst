@@ -35,6 +35,9 @@ Whole-circuit run time
    charge on both of its edges, and the bench clock is a tanh-edged behavioural source with
    the time step capped at 0.4 us. A whole run of ``measure_ref`` then took 508 s at tt and
    584 s at ss_cold, with the 100 kHz oscillator of that time (scratch runs of the schematic).
+   With the working guard, the return switch and the drawn array, whose 81 dummies alone add
+   11% of the time, the CI run of commit e934688 read 795 to 998 s of CPU a run, eight runs
+   sharing eight cores, so the 10-minute limit is still missed.
 
 Time step cap
    With no breakpoint on the clock, the step is limited only by the cap, and the run is then

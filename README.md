@@ -36,42 +36,92 @@ steps through 10 uA x sin((k + 1/2) pi/16). A SystemVerilog sequencer runs one m
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/sarzo.toml` (`make test`) on a
-clean clone of commit 378e975, simulating the schematic, since no layout is drawn yet. The corners are tt (1.8 V,
-27 C), ss_cold (1.7 V, 0 C) and ff_hot (1.9 V, 70 C). The whole-circuit runs simulate every
-analog block as transistors with the sequencer RTL in Icarus through ngspice's d_cosim, for one
-complete measurement of 13.16 ms.
+Every figure below comes from the CI run of `make test` on a clean clone of commit e934688, which
+ran `signoff run` on `signoff/sarzo.toml` and `signoff/sine_array.toml`. The unit array
+`sine_array` is simulated as extracted from its layout in every bench, and every other block as
+its schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
+0 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 70 C, low resistors and
+capacitors). The whole-circuit runs simulate every analog block as transistors, with the
+sequencer RTL in Icarus through ngspice's d_cosim, for one complete measurement of 7.05 ms.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Magnitude error, reference load (10 kOhm parallel 16.3 nF) | within 8% | +0.55% | +1.52% | +0.27% | `measure_ref` |
+| Magnitude error, reference load (10 kOhm parallel 16.3 nF) | within 8% | -0.42% | -0.00% | -3.32% | `measure_ref` |
 | Phase error, reference load (pi rad) | within 0.02 | +0.0049 | +0.0049 | +0.0058 | `measure_ref` |
-| Supply current less the delivered current | at most 12 uA | 3.65 uA | | | `measure_ref` |
+| Supply current less the delivered current, worst phase (the sine's tail) | at most 12 uA | 4.70 uA | | | `measure_ref` |
 | Phase error, 6 kOhm alone (pi rad) | within 0.02 | +0.0010 | +0.0010 | +0.0010 | `measure_6k` |
-| Magnitude error, 6 kOhm alone | within 8% | +1.73% | +2.05% | +0.59% | `measure_6k` |
-| Largest step error into -0.4 V and +0.4 V (% of peak) | at most 2 | 0.67 | 0.61 | 0.71 | `sine_steps` |
-| Sigma over mean of the peak-to-input ratio, 30 seeds | below 1% | 0.44% | | | `sine_match` |
-| Held-peak error over its allowance, worst of 50 to 400 mV | within 1 | +0.11 | +0.25 | -0.17 | `peak_hold` |
+| Magnitude error, 6 kOhm alone | within 8% | +0.42% | -1.53% | -3.32% | `measure_6k` |
+| Clock edge on which `done` rises (Icarus gives 6996) | exactly 6996 | 6996 | 6996 | 6996 | both |
+| Np less the `fosc` edges seen on the analog side | within 3 | 0 | 0 | 0 | `measure_ref` |
+| Largest step error into -0.4 V and +0.4 V (% of peak), array extracted | at most 2 | 0.67 | 0.61 | 0.71 | `sine_steps` |
+| Sigma over mean of the peak-to-input ratio, 30 seeds, source | below 1% | 0.55% | | | `sine_match` |
+| The same, sink | below 1% | 0.91% | | | `sine_match` |
+| Held-peak error over its allowance, worst of 50 to 400 mV | within 1 | +0.25 | +0.37 | +0.13 | `peak_hold` |
 | Phase margin, peak detector (deg) | at least 45 | 73.2 | 74.0 | 72.1 | `loop_peak` |
-| Phase margin, V-to-I converter (deg) | at least 45 | 71.1 | 70.0 | 73.2 | `loop_v2i` |
-| Start-up, enable to settled bias and a running oscillator | at most 100 us | 78.6 us | 86.4 us | 70.1 us | `startup` |
-| Electrode current 20 us after the clock stops at the crest | below 10 nA | 0.46 nA | 0.56 nA | 0.36 nA | `clock_stop` |
-| Charge left on 8.15 nF after one sine | within 4 mV | -2.15 mV | -2.11 mV | -2.12 mV | `sine_charge` |
-| Power-down current at 70 C (stretch) | at most 100 nA | 5.8 nA | 1.1 nA | 40 nA | `powerdown` |
+| Phase margin, V-to-I converter (deg) | at least 45 | 57.8 | 54.9 | 61.4 | `loop_v2i` |
+| Start-up, enable to settled bias and a running oscillator | at most 100 us | 80.5 us | 87.6 us | 71.7 us | `startup` |
+| Oscillator delay that does not scale with the input | within 15 ns | +2.0 ns | -2.2 ns | -5.5 ns | `osc_char` |
+| Ratio error f(50 mV)/f(100 mV) | within 2% | +0.56% | +0.56% | +1.08% | `osc_char` |
+| Ratio error f(400 mV)/f(100 mV) | within 2% | -0.12% | +0.10% | +0.42% | `osc_char` |
+| Electrode current 20 us after the clock stops at the crest | below 10 nA | 0.12 nA | 0.07 nA | 0.04 nA | `clock_stop` |
+| Guard trip after the last guard clock edge, stuck low and high | 9 to 16 us | 11.9 to 12.0 us | 11.7 to 11.8 us | 12.2 to 12.3 us | `guard_trip` |
+| What the sine leaves on 8.15 nF as the return switch closes | within 4 mV | -0.10 mV | -0.39 mV | -0.09 mV | `sine_charge` |
+| Left on 8.15 nF after the return switch opens, no mismatch | within 2 mV | -0.002 mV | -0.001 mV | -0.002 mV | `sine_charge` |
+| The same, every one of 30 mismatch seeds | within 2 mV | -0.019 to +0.018 mV | | | `sine_charge` |
+| Open return switch leakage, reset time from 20 to 0.2 mV | 100 pA, 1000 us | 0.9 pA, 73 us | 0.9 pA, 146 us | 2.0 pA, 52 us | `el_switch` |
+| Power-down current at 70 C (stretch) | at most 100 nA | 3.6 nA | 0.8 nA | 24 nA | `powerdown` |
 
-The supply current and the mismatch ratio are specified at tt alone. The 6 kOhm magnitude,
-clock-stop and electrode-charge rows are the project's own, and power-down is a stretch row. A whole-circuit run took 41 to 46 minutes of wall time in that CI run, eight
-runs sharing eight cores, and 47 to 49 minutes of CPU time in single runs at tt (`signoff sim`),
-against a target of 5 minutes. Each clock edge costs ngspice about ten time points among about
-600 BSIM4 devices, so that target is still open.
+The magnitude error at ff_hot moved from +0.27% (reference load) and +0.59% (6 kOhm) in the
+previous CI run to -3.3% on both loads. The counts are half as large as before (Np 188 and Nref
+275 at ff_hot), which accounts for up to 0.9%, and `osc_char` reads a ratio error of only
++0.58% at 70.7 mV there with fine time steps. The rest is not yet explained. We suspect the
+oscillator at the whole run's coarse time steps, which `osc_char` does not check for this
+oscillator yet (pending `osc_double_edges`).
 
-The full table is left in `build/signoff/sarzo/spec/table.md` by `make test`. What is not met
-or not built yet is listed, with its figure and reason, in `signoff/pending`.
+The supply current and the mismatch rows are specified at tt alone. The 6 kOhm magnitude,
+done clock, Np edge, clock-stop, electrode, return switch, guard and oscillator rows are the
+project's own, and power-down is a stretch row. The full table is left in
+`build/signoff/sarzo/spec/table.md` by `make test`. What is not met or not built yet is listed,
+with its figure and reason, in `signoff/pending`. The corners record (Corners and crossings) holds the blocks' figures at
+five crossings of the supply, temperature and process ranges that the three corners do not
+reach.
+
+### Run time of the whole circuit
+
+CPU seconds and counts of each whole-circuit run in the same CI run (ngspice's rusage, eight
+runs sharing eight cores):
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `measure_ref`, CPU | 931 s | 825 s | 985 s |
+| `measure_ref`, time points / Newton iterations | 69,805 / 448,917 | 61,468 / 397,366 | 77,113 / 518,270 |
+| `measure_6k`, CPU | 851 s | 795 s | 998 s |
+| `measure_6k`, time points / Newton iterations | 67,526 / 437,092 | 60,701 / 391,642 | 75,255 / 498,646 |
+
+The six runs took 90 CPU minutes together, and the spec check of `signoff/sarzo.toml` 1143 s of
+wall time. The first cut took 47 to 49 minutes of CPU at tt for the same job.
+
+A whole-circuit run must finish within 10 minutes of one core, and it does not yet (pending
+`whole_run_time`). Most of the time goes into Newton iterations, about six a time point, at
+about 1.3 ms an iteration over some 680 BSIM4 devices. The counts of time points and
+iterations do not depend on the machine, so they are the figures to compare between runs.
+
+### Layout
+
+The unit array is drawn by `layout/sine_array.tcl` from the kit's nfet_01v8 generator: 260
+units of w=4 l=16 in a 9 by 29 grid, every group's centroid at the array's centre, a ring of
+81 dummy units, p-tap strips between the columns and a guard ring. It covers
+`sine_array.area_um2` = 33894 um2 (about 198 by 171 um). In `signoff/sine_array.toml` it passes
+DRC (KLayout deck and Magic's full rules) and LVS, and the extracted array holds the step error
+(`step_error_extracted`, into -0.4 and +0.4 V): 0.61% and 0.67% at tt, 0.56% and 0.61% at ss_cold, 0.64% and 0.71% at ff_hot, in the same CI run.
+
+![sine_array layout](doc/sine_array_layout.png)
 
 ## Using it
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45 (XSPICE and
-d_cosim with Icarus), Icarus Verilog 13, Python 3 and the sky130A kit under `$PDK_ROOT`.
+d_cosim with Icarus), Icarus Verilog 13, Magic, Python 3 and the sky130A kit under
+`$PDK_ROOT`.
 `signoff` judges every figure against the specification's locked limits. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
@@ -79,8 +129,10 @@ on the pending list.
 | Command | What it does |
 |---|---|
 | `make` | compiles the sequencer for d_cosim |
+| `make layout` | draws the unit array into `build/layout/sine_array.gds` |
 | `make measure` | the whole circuit at typical on the reference load, printing |Z| and phase |
 | `make test` | builds, runs `signoff run` on each configuration in `signoff/`, then the project's own tests (`tests/run`) |
+| `make crossings` | each block's shortest bench at the five crossings, outside CI |
 
 CI (`.ci/run`) installs what it needs and runs `make test`.
 
@@ -89,8 +141,9 @@ CI (`.ci/run`) installs what it needs and runs `make test`.
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: the leaves `sine_array`, `sine_unfold`, `bias`, `peak_det`, `zc_comp`, `v2i`, `relax_osc`, `clk_guard`, and the parents `sine_gen` and `sarzo_core` |
+| `layout/` | the Magic script of the unit array and the script that draws its picture |
 | `rtl/` | the sequencer `sarzo_seq` |
 | `benches/` | ngspice decks, the whole-circuit harness and the readout of its result bits |
 | `signoff/` | the configuration, its locked limits and the pending list |
-| `tests/` | the sequencer's schedule test and the tests of the measurement scripts |
-| `doc/` | design notes and the design review table |
+| `tests/` | the sequencer's schedule and done-clock tests and the tests of the measurement scripts |
+| `doc/` | design notes, the design review table, the crossings record and the layout picture |
