@@ -1,4 +1,4 @@
-osc_char: V-to-I and oscillator, f(V), ratio errors, duty, delay, start-up and supply
+osc_char: V-to-I and oscillator, f(V), ratio errors, duty, delay, start-up, supply and double edges
 .include ../spice/bias.spice
 .include ../spice/v2i.spice
 .include ../spice/relax_osc.spice
@@ -31,6 +31,9 @@ xchold hold vmid sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xv2i vddo 0 on vbp vbn hold vref vmid sel_ref ichg idis v2i
 xosc vddo 0 on vbp vbn ichg idis fosc relax_osc
 xload fosc 0 0 vdd vdd load sky130_fd_sc_hd__inv_1
+
+* the whole-circuit run's solver, so that the coarse run below repeats its steps
+.options klu
 
 .control
 save v(fosc) v(half) v(hold) i(vddo)
@@ -101,5 +104,55 @@ if tref2 < 740u
   print f_ref_khz duty_pct idd_ua
 end
 print idd_off_na
+
+* Coarse run, at the whole-circuit run's step settings (KLU, trapezoidal, at most
+* 0.4 us a step), with the same inputs. Every fosc edge is held against a quarter
+* of the nominal half period of its segment, taken from the fine run. For 10 us
+* after each input step the faster of the two inputs sets it, since the held
+* voltage settles through 100 kOhm and 10 pF (1 us).
+let ok_fine = (tpk2 lt 255u) and (t4002 lt 355u) and (t502 lt 575u) and (tref2 lt 740u)
+tran 1u 740u 0 0.4u
+let double_edges = 0
+let edges = 0
+let tprev = -1
+let k = 1
+let more = 1
+while more
+  let te = -1
+  meas tran te when v(fosc)=v(half) cross=$&k
+  if te < 0
+    let more = 0
+  else
+    let f_seg = tran1.f_ref_khz
+    if te < 585u
+      let f_seg = tran1.f_50_khz
+    end
+    if te < 575u
+      let f_seg = tran1.f_50_khz
+    end
+    if te < 365u
+      let f_seg = tran1.f_400_khz
+    end
+    if te < 265u
+      let f_seg = tran1.f_400_khz
+    end
+    if te < 255u
+      let f_seg = tran1.f_pk_khz
+    end
+    if (te > 575u) and (te < 585u)
+      let f_seg = tran1.f_ref_khz
+    end
+    if (tprev > 0) and (te - tprev < 0.125e-3/f_seg)
+      let double_edges = double_edges + 1
+    end
+    let tprev = te
+    let edges = edges + 1
+    let k = k + 1
+  end
+end
+let coarse_points = length(time)
+if tran1.ok_fine and (edges > 100)
+  print double_edges edges coarse_points
+end
 .endc
 .end
