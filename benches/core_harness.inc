@@ -1,7 +1,10 @@
 * Whole-circuit harness: supplies, clock, sequencer RTL, standard-cell drivers and the core
 * Each deck adds its electrode load between el and vmid, and its own .param nclk.
 
-.options klu
+* XSPICE limits a code model's analog input to 0.1 V a Newton iteration by default, so every
+* clock or fosc edge into a bridge cost about ten extra iterations of the whole circuit. The
+* bridges load nothing and feed nothing back within a time point, so the limit is lifted.
+.options klu convabsstep=10
 
 * supplies and references
 vsup vdd 0 {vdd}

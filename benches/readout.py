@@ -18,6 +18,7 @@ WIDTHS = {"zratio": 13, "phase": 12, "np": 13, "nref": 13}
 FLAGS = ("done", "ovr", "nozc")
 CURRENTS = ("idd_sine", "iel_sine", "idd_tail", "iel_tail", "idd_count", "iel_count")
 FIRST_EDGE_S = 1e-6
+MIN_FOSC_EDGES = 100
 
 
 class ReadoutError(Exception):
@@ -90,6 +91,17 @@ def figures(values, r_ohm, c_farad):
     if "np_analog" not in values:
         raise ReadoutError("np_analog is missing")
     out["np_edge_diff"] = out["np"] - round(values["np_analog"])
+
+    # fosc edges closer than 1 us over the whole run, as the deck counted them
+    for name in ("fosc_edges", "fosc_double_edges", "fosc_min_gap"):
+        if name not in values:
+            raise ReadoutError(f"{name} is missing")
+    if values["fosc_edges"] < MIN_FOSC_EDGES:
+        raise ReadoutError(f"only {values['fosc_edges']:g} fosc edges, so the oscillator did not run")
+    if values["fosc_min_gap"] <= 0:
+        raise ReadoutError("a fosc crossing that the time points show was not found")
+    out["fosc_double_edges"] = int(values["fosc_double_edges"])
+    out["fosc_min_gap_us"] = values["fosc_min_gap"] * 1e6
 
     # clock edge on which done rose, counting the first at 1 us as clock 1
     # The deck writes 1 s when done never rose, which gives no figure.

@@ -46,6 +46,30 @@ Time step cap
    no fewer iterations (561 s against 542 s), and Gear integration took 573 s, so the deck
    keeps the trapezoidal rule and 0.4 us.
 
+Ten Newton iterations for each bridge edge
+   With the clock stopped, 500 us of ``measure_ref`` at tt took 2,623 iterations; with it
+   running, 16,782 (scratch runs of the schematic with the guard clock held). A deck with
+   nothing but the clock source and one ``adc_bridge`` showed the same, about 9.5 extra
+   iterations an edge, and so did XSPICE's analog ``gain`` block in place of the bridge. XSPICE
+   limits the change of a code model's analog input to ``convabsstep`` (0.1 V) a Newton
+   iteration, so a 1.8 V edge takes some ten iterations of the whole circuit to arrive. The
+   harness now sets ``convabsstep=10``. The bridges only sample their inputs, so nothing is
+   lost. A whole run of ``measure_ref`` at tt then took 323,000 iterations instead of 449,000
+   and 728 s instead of 879 s, with the same done clock and phase (scratch runs of the
+   schematic with the extracted array, three runs sharing the machine).
+
+Double oscillator edges in the whole run
+   The figure ``fosc_double_edges`` counts ``fosc`` edges less than 1 us apart anywhere in a
+   whole run. It read 0 at tt, 1 at ss_cold and 9 at ff_hot, the closest 74 ns apart
+   (``measure_ref``, schematic with the extracted array). Each double edge adds two counts,
+   which explains most of the -3.3% that ``zmag_ref`` reads at ff_hot (Nref 275). ``osc_char``
+   shows the cause at the whole run's step settings: one step spans the trip, the latch flip
+   and the reset, and the trapezoidal rule then flips the latch back. Gear integration, or the
+   trapezoidal rule with damping (``xmu``), stops the oscillator instead, with the latch held at
+   its metastable point, because an implicit rule with a step much longer than the latch's
+   regeneration time damps even an unstable mode. ``trtol=1`` removes the double edges but
+   takes three times the time points.
+
 Sine generator
 --------------
 
