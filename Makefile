@@ -5,6 +5,8 @@ IVERILOG ?= iverilog
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -12,9 +14,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build/rtl/sarzo_seq.vvp
 
-build/rtl/sarzo_seq.vvp: rtl/sarzo_seq.sv
+# RTL with the kit's functional model of its clock gates, for d_cosim
+build/rtl/sarzo_seq.vvp: rtl/sarzo_seq.sv rtl/sarzo_seq.f
 	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -o $@ $<
+	$(IVERILOG) -g2012 -s sarzo_seq -o $@ -c rtl/sarzo_seq.f
 
 # drawn unit array
 layout: build/layout/sine_array.gds

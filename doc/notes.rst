@@ -46,6 +46,37 @@ Time step cap
    no fewer iterations (561 s against 542 s), and Gear integration took 573 s, so the deck
    keeps the trapezoidal rule and 0.4 us.
 
+Netlist counters unknown after the clock gates went in
+   The first simulation of the routed netlist (``flow/run.sh``, kit functional models) gave
+   ``np``, ``nref`` and ``zratio`` as X, while the RTL gave 205, 205 and 1024. The falling-edge
+   counters were gated on an inverted ``fosc``. With ``fosc`` idling low, that gate's latch was
+   closed from time zero and never learnt its enable, and the kit's flop model turns a reset
+   release under an unknown clock into X. The RTL hid it, because a clock stuck at X has no
+   edge. The falling-edge counters now count the falling edges of a gated ``fosc``, so every
+   gate's latch is open while the oscillator idles and takes its window's reset value.
+
+Clock tree took most of the sequencer's power
+   In the first routed run the sequencer drew 8.0 uW at tt, 5.5 uW of it in the clock tree,
+   which the flow had built of clkbuf_16. A tree of clkbuf_2 brought the clock group down to
+   2.4 uW. Latency balancing then still put 11 delay buffers in front of the free-running
+   branch to match the gated ones (0.37 uW), and the tree had dummy loads. With
+   ``-no_insertion_delay`` and ``-dont_use_dummy_load`` in ``CTS_ARGS`` and the return tail
+   counter gated as well, ``flow.logic_ua`` reads 1.73 uA (3.12 uW), against the 2.5 uA budgeted.
+   Hold is repaired on the data paths instead, and the fast corner keeps 0.106 ns.
+
+Oscillator power read at its timing rate
+   OpenSTA gives every pin on a clock's tree that clock's SDC rate and ignores the VCD there.
+   ``fosc`` is constrained at 1 MHz for timing but runs at about 100 kHz, and only from Hold to
+   the end of Nref, so each of its synchroniser flops read 40.7 nW. With the clock redefined at
+   a 10 us period the same flops read 4.1 nW. The power session now deletes the ``fosc`` clock
+   after reading the SDC, so its tree takes the VCD like any other net. ``clk`` runs through the
+   whole dump at its SDC rate and is left alone.
+
+Flow run time
+   A flow run takes about 4.5 minutes on 2 cores, and the sequencer has only about 1,200 logic
+   cells. Pin access alone takes 42 to 47 s, once in global and once in detailed routing, and
+   detailed routing needs four to seven iterations of 20 to 30 s. Both stay in the stock flow.
+
 Sine generator
 --------------
 

@@ -4,7 +4,9 @@
 // crossings against the current crossings, then two equal oscillator counting windows on
 // the held peak and on the reference. Each count is the sum of a rising-edge and a
 // falling-edge counter in the fosc domain, read only after a guard span, and a restoring
-// divider then forms zratio = 1024 Np / Nref.
+// divider then forms zratio = 1024 Np / Nref. The counters and result registers sit behind
+// the kit's clock gates (sky130_fd_sc_hd__dlclkp_1), so that each group is clocked only
+// while it can change.
 `timescale 1ns / 1ps
 
 module sarzo_seq (
@@ -64,7 +66,11 @@ module sarzo_seq (
   logic        running, finished, done_pending;
 
   // Time counter
-  always_ff @(posedge clk or negedge rst_n) begin
+  logic tick_clk;
+
+  sky130_fd_sc_hd__dlclkp_1 tick_gate (.CLK(clk), .GATE(start || running), .GCLK(tick_clk));
+
+  always_ff @(posedge tick_clk or negedge rst_n) begin
     if (!rst_n) begin
       tick    <= '0;
       running <= 1'b0;
@@ -80,18 +86,22 @@ module sarzo_seq (
 
   wire sine_on = running && tick >= 14'(SINE_START) && tick < 14'(SINE_STOP);
   wire step_edge = sine_on && tick[4:0] == 5'd31;
+  wire sine_begin = running && tick == 14'(SINE_START) - 14'd1;
 
   // Stepped sine: thermometer shift register and sign
   // The step index starts at 8, the crest, so that the start transient of an R-C load is
   // only -A cos(phi) e^(-t/tau). Level k of step s is s, 15 - s, s - 16 or 31 - s.
   logic [4:0] step;
+  logic       step_clk;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  sky130_fd_sc_hd__dlclkp_1 step_gate (.CLK(clk), .GATE(sine_begin || step_edge), .GCLK(step_clk));
+
+  always_ff @(posedge step_clk or negedge rst_n) begin
     if (!rst_n) begin
       step  <= 5'd8;
       therm <= '0;
       sign  <= 1'b0;
-    end else if (running && tick == 14'(SINE_START) - 14'd1) begin
+    end else if (sine_begin) begin
       step  <= 5'd8;
       therm <= 8'hff;
       sign  <= 1'b1;
@@ -102,7 +112,7 @@ module sarzo_seq (
         4'd8:    ;
         default: therm <= (step[3:0] + 4'd1 < 4'd8) ? {therm[6:0], 1'b1} : {1'b0, therm[7:1]};
       endcase
-    end else if (step_edge) begin
+    end else begin
       therm <= '0;
       sign  <= 1'b0;
     end
@@ -118,7 +128,6 @@ module sarzo_seq (
       sel_ref <= 1'b0;
       gclk    <= 1'b0;
       el_rst  <= 1'b0;
-      tail    <= '0;
     end else begin
       en      <= running && !finished;
       pk_rst  <= !running || tick < 14'(PEAK_RELEASE) - 14'd1;
@@ -129,14 +138,22 @@ module sarzo_seq (
 
       // Electrode return: closed in Wake and from one clock after the sine stops, open
       // from one clock before the first step, and held RETURN_TAIL clocks after en falls.
-      if (running && finished)
-        tail <= 5'(RETURN_TAIL);
-      else if (tail != '0)
-        tail <= tail - 5'd1;
       el_rst  <= (running && (tick < 14'(SINE_START) - 14'd2 || tick >= 14'(SINE_STOP)))
                  || (running && finished) || tail > 5'd1;
     end
   end
+
+  // Return tail counter
+  logic tail_clk;
+
+  sky130_fd_sc_hd__dlclkp_1 tail_gate (
+    .CLK(clk), .GATE((running && finished) || tail != '0), .GCLK(tail_clk)
+  );
+
+  always_ff @(posedge tail_clk or negedge rst_n)
+    if (!rst_n)                   tail <= '0;
+    else if (running && finished) tail <= 5'(RETURN_TAIL);
+    else                          tail <= tail - 5'd1;
 
   // Comparator synchroniser
   logic [2:0] comp_sync;
@@ -160,8 +177,13 @@ module sarzo_seq (
   logic        seen;
   logic [3:0]  found;
   logic signed [11:0] delay_sum;
+  logic        edge_clk;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  sky130_fd_sc_hd__dlclkp_1 edge_gate (
+    .CLK(clk), .GATE((start && !running) || in_window), .GCLK(edge_clk)
+  );
+
+  always_ff @(posedge edge_clk or negedge rst_n) begin
     if (!rst_n) begin
       seen      <= 1'b0;
       found     <= '0;
@@ -170,7 +192,7 @@ module sarzo_seq (
       seen      <= 1'b0;
       found     <= '0;
       delay_sum <= '0;
-    end else if (in_window) begin
+    end else begin
       if (offset == 10'd0)
         seen <= 1'b0;
       if ((offset == 10'd0 || !seen) && (crossing[0] ? comp_rise : comp_fall)) begin
@@ -188,6 +210,7 @@ module sarzo_seq (
   logic np_window, nref_window, count_clear;
   logic [1:0]  np_sync_rise, nref_sync_rise, np_sync_fall, nref_sync_fall;
   logic [11:0] np_rise, nref_rise, np_fall, nref_fall;
+  logic        np_rise_clk, nref_rise_clk, np_fall_clk, nref_fall_clk;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -207,15 +230,9 @@ module sarzo_seq (
     if (!count_rst_n) begin
       np_sync_rise   <= '0;
       nref_sync_rise <= '0;
-      np_rise        <= '0;
-      nref_rise      <= '0;
     end else begin
       np_sync_rise   <= {np_sync_rise[0], np_window};
       nref_sync_rise <= {nref_sync_rise[0], nref_window};
-      if (np_sync_rise[1] && np_rise != '1)
-        np_rise <= np_rise + 12'd1;
-      if (nref_sync_rise[1] && nref_rise != '1)
-        nref_rise <= nref_rise + 12'd1;
     end
   end
 
@@ -223,79 +240,125 @@ module sarzo_seq (
     if (!count_rst_n) begin
       np_sync_fall   <= '0;
       nref_sync_fall <= '0;
-      np_fall        <= '0;
-      nref_fall      <= '0;
     end else begin
       np_sync_fall   <= {np_sync_fall[0], np_window};
       nref_sync_fall <= {nref_sync_fall[0], nref_window};
-      if (np_sync_fall[1] && np_fall != '1)
-        np_fall <= np_fall + 12'd1;
-      if (nref_sync_fall[1] && nref_fall != '1)
-        nref_fall <= nref_fall + 12'd1;
     end
   end
+
+  // A counter is clocked only from the fosc edge after its synchronised window opens to the
+  // one on which it closes. The falling-edge counters take the falling edges of a gated
+  // fosc rather than gating an inverted fosc, so that every gate's latch is open while the
+  // oscillator idles low and takes the reset value of its window.
+  sky130_fd_sc_hd__dlclkp_1 np_rise_gate (.CLK(fosc), .GATE(np_sync_rise[1]), .GCLK(np_rise_clk));
+  sky130_fd_sc_hd__dlclkp_1 nref_rise_gate (.CLK(fosc), .GATE(nref_sync_rise[1]), .GCLK(nref_rise_clk));
+  sky130_fd_sc_hd__dlclkp_1 np_fall_gate (.CLK(fosc), .GATE(np_sync_fall[1]), .GCLK(np_fall_clk));
+  sky130_fd_sc_hd__dlclkp_1 nref_fall_gate (.CLK(fosc), .GATE(nref_sync_fall[1]), .GCLK(nref_fall_clk));
+
+  always_ff @(posedge np_rise_clk or negedge count_rst_n)
+    if (!count_rst_n)         np_rise <= '0;
+    else if (np_rise != '1)   np_rise <= np_rise + 12'd1;
+
+  always_ff @(posedge nref_rise_clk or negedge count_rst_n)
+    if (!count_rst_n)         nref_rise <= '0;
+    else if (nref_rise != '1) nref_rise <= nref_rise + 12'd1;
+
+  always_ff @(negedge np_fall_clk or negedge count_rst_n)
+    if (!count_rst_n)         np_fall <= '0;
+    else if (np_fall != '1)   np_fall <= np_fall + 12'd1;
+
+  always_ff @(negedge nref_fall_clk or negedge count_rst_n)
+    if (!count_rst_n)         nref_fall <= '0;
+    else if (nref_fall != '1) nref_fall <= nref_fall + 12'd1;
 
   wire [12:0] np_count   = 13'(np_rise) + 13'(np_fall);
   wire [12:0] nref_count = 13'(nref_rise) + 13'(nref_fall);
   wire        count_full = np_rise == '1 || np_fall == '1 || nref_rise == '1 || nref_fall == '1;
 
-  // Results
+  // Reads, division and status
   logic [4:0]  div_step;
   logic [23:0] remainder;
   logic [12:0] quotient;
 
+  wire np_read     = running && tick == 14'(NP_READ);
+  wire nref_read   = running && tick == 14'(NREF_READ);
+  wire dividing    = running && done_pending && !finished;
+  wire divide_step = dividing && div_step != 0;
+  wire divide_end  = dividing && div_step == 0;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      np           <= '0;
-      nref         <= '0;
-      phase        <= '0;
-      zratio       <= '0;
       done         <= 1'b0;
       busy         <= 1'b0;
-      ovr          <= 1'b0;
-      nozc         <= 1'b0;
       done_pending <= 1'b0;
       finished     <= 1'b0;
-      div_step     <= '0;
-      remainder    <= '0;
-      quotient     <= '0;
     end else if (start && !running) begin
       done         <= 1'b0;
       busy         <= 1'b1;
-      finished     <= 1'b0;
       done_pending <= 1'b0;
-    end else if (running) begin
-      if (tick == 14'(NP_READ))
-        np <= np_count;
-      if (tick == 14'(NREF_READ)) begin
-        nref         <= nref_count;
-        phase        <= delay_sum - 12'sd2;
-        nozc         <= found != 4'hf;
-        done_pending <= 1'b1;
-        div_step     <= 5'd13;
-        remainder    <= {11'd0, np};
-        quotient     <= '0;
-      end
+      finished     <= 1'b0;
+    end else if (nref_read) begin
+      done_pending <= 1'b1;
+    end else if (divide_end) begin
+      done         <= 1'b1;
+      busy         <= 1'b0;
+      finished     <= 1'b1;
+    end
+  end
 
-      // Restoring division, one quotient bit a clock: 8 Np / 8 Nref scaled by 1024
-      if (done_pending && !finished) begin
-        if (div_step != 0) begin
-          if ({remainder[22:0], 1'b0} >= 24'({nref, 3'd0})) begin
-            remainder <= {remainder[22:0], 1'b0} - 24'({nref, 3'd0});
-            quotient  <= {quotient[11:0], 1'b1};
-          end else begin
-            remainder <= {remainder[22:0], 1'b0};
-            quotient  <= {quotient[11:0], 1'b0};
-          end
-          div_step <= div_step - 5'd1;
-        end else begin
-          zratio   <= quotient;
-          ovr      <= nref == 0 || 17'(np) * 17'd2 >= 17'(nref) * 17'd9 || count_full;
-          done     <= 1'b1;
-          busy     <= 1'b0;
-          finished <= 1'b1;
-        end
+  // Results, each group clocked only on the edge that loads it
+  logic np_clk, nref_clk, divide_clk, ratio_clk;
+
+  sky130_fd_sc_hd__dlclkp_1 np_gate (.CLK(clk), .GATE(np_read), .GCLK(np_clk));
+  sky130_fd_sc_hd__dlclkp_1 nref_gate (.CLK(clk), .GATE(nref_read), .GCLK(nref_clk));
+  sky130_fd_sc_hd__dlclkp_1 divide_gate (.CLK(clk), .GATE(nref_read || divide_step), .GCLK(divide_clk));
+  sky130_fd_sc_hd__dlclkp_1 ratio_gate (.CLK(clk), .GATE(divide_end), .GCLK(ratio_clk));
+
+  always_ff @(posedge np_clk or negedge rst_n)
+    if (!rst_n) np <= '0;
+    else        np <= np_count;
+
+  always_ff @(posedge nref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      nref  <= '0;
+      phase <= '0;
+      nozc  <= 1'b0;
+    end else begin
+      nref  <= nref_count;
+      phase <= delay_sum - 12'sd2;
+      nozc  <= found != 4'hf;
+    end
+  end
+
+  // Restoring division, one quotient bit a clock: 8 Np / 8 Nref scaled by 1024
+  always_ff @(posedge divide_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      div_step  <= '0;
+      remainder <= '0;
+      quotient  <= '0;
+    end else if (nref_read) begin
+      div_step  <= 5'd13;
+      remainder <= {11'd0, np};
+      quotient  <= '0;
+    end else begin
+      if ({remainder[22:0], 1'b0} >= 24'({nref, 3'd0})) begin
+        remainder <= {remainder[22:0], 1'b0} - 24'({nref, 3'd0});
+        quotient  <= {quotient[11:0], 1'b1};
+      end else begin
+        remainder <= {remainder[22:0], 1'b0};
+        quotient  <= {quotient[11:0], 1'b0};
       end
+      div_step <= div_step - 5'd1;
+    end
+  end
+
+  always_ff @(posedge ratio_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      zratio <= '0;
+      ovr    <= 1'b0;
+    end else begin
+      zratio <= quotient;
+      ovr    <= nref == 0 || 17'(np) * 17'd2 >= 17'(nref) * 17'd9 || count_full;
     end
   end
 

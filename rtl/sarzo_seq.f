@@ -1,0 +1,6 @@
+# sequencer with the kit's functional cell models
++define+FUNCTIONAL
++define+UNIT_DELAY=
+rtl/sarzo_seq.sv
+-l ${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v
+-l ${PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v

@@ -121,7 +121,8 @@ DRC (KLayout deck and Magic's full rules) and LVS, and the extracted array holds
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45 (XSPICE and
 d_cosim with Icarus), Icarus Verilog 13, Magic, Python 3 and the sky130A kit under
-`$PDK_ROOT`.
+`$PDK_ROOT`. The sequencer's flow also needs Yosys and OpenROAD-flow-scripts under
+`$FLOW_HOME`.
 `signoff` judges every figure against the specification's locked limits. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
@@ -133,6 +134,7 @@ on the pending list.
 | `make measure` | the whole circuit at typical on the reference load, printing |Z| and phase |
 | `make test` | builds, runs `signoff run` on each configuration in `signoff/`, then the project's own tests (`tests/run`) |
 | `make crossings` | each block's shortest bench at the five crossings, outside CI |
+| `bash flow/run.sh` | the sequencer through the stock OpenROAD flow in `build/flow`, printing its slack, route violations and supply current (the `flow` bench) |
 
 CI (`.ci/run`) installs what it needs and runs `make test`.
 
@@ -142,8 +144,9 @@ CI (`.ci/run`) installs what it needs and runs `make test`.
 |---|---|
 | `spice/` | one subcircuit a file: the leaves `sine_array`, `sine_unfold`, `bias`, `peak_det`, `zc_comp`, `v2i`, `relax_osc`, `clk_guard`, and the parents `sine_gen` and `sarzo_core` |
 | `layout/` | the Magic script of the unit array and the script that draws its picture |
-| `rtl/` | the sequencer `sarzo_seq` |
+| `rtl/` | the sequencer `sarzo_seq` and its Icarus command file with the kit's clock-gate model |
+| `flow/` | the sequencer's flow configuration, constraints, run script, activity testbench and report scripts |
 | `benches/` | ngspice decks, the whole-circuit harness and the readout of its result bits |
 | `signoff/` | the configuration, its locked limits and the pending list |
-| `tests/` | the sequencer's schedule and done-clock tests and the tests of the measurement scripts |
+| `tests/` | the sequencer's schedule, done-clock and reset tests, the planted reset fault and the tests of the measurement scripts |
 | `doc/` | design notes, the design review table, the crossings record and the layout picture |
