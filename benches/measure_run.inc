@@ -82,4 +82,10 @@ echo "idd_tail $&idd_tail" >> readout.txt
 echo "iel_tail $&iel_tail" >> readout.txt
 echo "idd_count $&idd_count" >> readout.txt
 echo "iel_count $&iel_count" >> readout.txt
+
+* charge drawn from the supply less the delivered charge, on the 1 us grid, for the
+* datasheet's plot of the supply current; linearize leaves a new plot, so it comes last
+let qnet = integ(idd - ideliver)
+linearize qnet
+wrdata supply_charge.txt qnet
 .endc
