@@ -2,9 +2,10 @@
 * Each deck adds its electrode load between el and vmid, and its own .param nclk.
 
 * XSPICE limits a code model's analog input to 0.1 V a Newton iteration by default, so every
-* clock or fosc edge into a bridge cost about ten extra iterations of the whole circuit. The
-* bridges load nothing and feed nothing back within a time point, so the limit is lifted.
-.options klu convabsstep=10
+* clock or fosc edge into a bridge cost about ten extra iterations of the whole circuit. At
+* 1 V an edge takes two. With the limit lifted entirely (10 V) measure_6k stopped at tt
+* with a time reversal in the Icarus shim.
+.options klu convabsstep=1
 
 * supplies and references
 vsup vdd 0 {vdd}

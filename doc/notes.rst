@@ -53,10 +53,13 @@ Ten Newton iterations for each bridge edge
    iterations an edge, and so did XSPICE's analog ``gain`` block in place of the bridge. XSPICE
    limits the change of a code model's analog input to ``convabsstep`` (0.1 V) a Newton
    iteration, so a 1.8 V edge takes some ten iterations of the whole circuit to arrive. The
-   harness now sets ``convabsstep=10``. The bridges only sample their inputs, so nothing is
-   lost. A whole run of ``measure_ref`` at tt then took 323,000 iterations instead of 449,000
-   and 728 s instead of 879 s, with the same done clock and phase (scratch runs of the
-   schematic with the extracted array, three runs sharing the machine).
+   bridges only sample their inputs, so nothing is lost by a looser limit. With
+   ``convabsstep=10`` a whole run of ``measure_ref`` at tt took 323,000 iterations instead of
+   449,000 and 728 s instead of 879 s, with the same done clock and phase, but ``measure_6k``
+   at tt stopped at 4.622 ms with a time reversal in the Icarus shim, twice in the same place.
+   With ``convabsstep=1`` an edge takes two iterations, and ``measure_6k`` at tt ran through
+   in 320,800 iterations and 532 s (scratch runs of the schematic with the extracted array,
+   several runs sharing the machine). The harness sets 1 V.
 
 Double oscillator edges in the whole run
    The figure ``fosc_double_edges`` counts ``fosc`` edges less than 1 us apart anywhere in a
