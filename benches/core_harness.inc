@@ -1,11 +1,10 @@
 * Whole-circuit harness: supplies, clock, sequencer RTL, standard-cell drivers and the core
 * Each deck adds its electrode load between el and vmid, and its own .param nclk.
 
-* XSPICE limits a code model's analog input to 0.1 V a Newton iteration by default, so every
-* clock or fosc edge into a bridge cost about ten extra iterations of the whole circuit. At
-* 1 V an edge takes two. With the limit lifted entirely (10 V) measure_6k stopped at tt
-* with a time reversal in the Icarus shim.
-.options klu convabsstep=1
+* XSPICE limits a code model's analog input to 0.1 V a Newton iteration (convabsstep), so
+* every clock or fosc edge into a bridge costs about ten iterations of the whole circuit.
+* Lifting the limit stopped runs with a time reversal in the Icarus shim, so it stays.
+.options klu
 
 * supplies and references
 vsup vdd 0 {vdd}

@@ -57,9 +57,12 @@ Ten Newton iterations for each bridge edge
    ``convabsstep=10`` a whole run of ``measure_ref`` at tt took 323,000 iterations instead of
    449,000 and 728 s instead of 879 s, with the same done clock and phase, but ``measure_6k``
    at tt stopped at 4.622 ms with a time reversal in the Icarus shim, twice in the same place.
-   With ``convabsstep=1`` an edge takes two iterations, and ``measure_6k`` at tt ran through
-   in 320,800 iterations and 532 s (scratch runs of the schematic with the extracted array,
-   several runs sharing the machine). The harness sets 1 V.
+   With ``convabsstep=1`` an edge takes two iterations, and ``measure_6k`` ran through at tt
+   in 320,800 iterations and 532 s and at ss_cold in 264,300 iterations and 472 s, but stopped
+   at ff_hot at 0.390 ms with the same time reversal (scratch runs of the schematic with the
+   extracted array, several runs sharing the machine). A run that can stop is worse than a
+   slow one, so the harness keeps the default limit. We have not found why a looser limit
+   lets Icarus run ahead of a step that ngspice then takes back.
 
 Double oscillator edges in the whole run
    The figure ``fosc_double_edges`` counts ``fosc`` edges less than 1 us apart anywhere in a
