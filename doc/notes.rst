@@ -53,8 +53,7 @@ Ten Newton iterations for each bridge edge
    iterations an edge, and so did XSPICE's analog ``gain`` block in place of the bridge. XSPICE
    limits the change of a code model's analog input to ``convabsstep`` (0.1 V) a Newton
    iteration, so a 1.8 V edge takes some ten iterations of the whole circuit to arrive. The
-   bridges only sample their inputs, so nothing is lost by a looser limit. With
-   ``convabsstep=10`` a whole run of ``measure_ref`` at tt took 323,000 iterations instead of
+   bridges only sample their inputs, so we tried looser limits. With ``convabsstep=10`` a whole run of ``measure_ref`` at tt took 323,000 iterations instead of
    449,000 and 728 s instead of 879 s, with the same done clock and phase, but ``measure_6k``
    at tt stopped at 4.622 ms with a time reversal in the Icarus shim, twice in the same place.
    With ``convabsstep=1`` an edge takes two iterations, and ``measure_6k`` ran through at tt
