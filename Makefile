@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout measure test signoff unit crossings clean
+.PHONY: all layout measure test signoff unit crossings model-sweep clean
 
 all: build/rtl/sarzo_seq.vvp
 
@@ -53,6 +53,21 @@ crossings: all layout
 	$(SIGNOFF) sim build/crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 \
 		--corner $$(python3 benches/crossings.py build/crossings/crossings.toml) \
 		--out build/crossings/run -j 4 | tee build/crossings/crossings.log
+
+# model sweep at every corner from its own block decks, outside CI; doc/model_sweep.txt and
+# doc/model_sweep.csv keep the record, failures too, and build/model the error maps
+SWEEP_CORNERS ?= tt,ss_cold,ff_hot
+SWEEP_JOBS ?= 2
+model-sweep: all layout
+	mkdir -p build/model
+	python3 model/sweep.py config build/model/sweep.toml
+	status=0; \
+	$(SIGNOFF) sim build/model/sweep.toml model_sweep --corner $(SWEEP_CORNERS) --out build/model/sweep \
+		-j $(SWEEP_JOBS) > build/model/sweep.log 2>&1 || status=$$?; \
+	tail -5 build/model/sweep.log; \
+	python3 model/sweep.py record build/model/sweep doc/model_sweep.txt doc/model_sweep.csv build/model \
+		$(SWEEP_CORNERS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,251 @@
+Real-number model
+=================
+
+The model stands in for ``sarzo_core`` around the same sequencer RTL in Icarus. It keeps only
+the figures that decide |Z| and phase: the step levels and handover of the source, the
+electrode, the peak detector's offset and droop, the comparator's trip points and delay, and
+the frequency law of converter and oscillator. The ``model`` bench measures those figures on
+the schematic (unit array extracted) at the corner it runs at, writes them into a parameter
+file and runs the model with it, so one model serves every corner. A measurement takes about
+0.6 s of CPU in Icarus, against 14 minutes for the whole circuit on transistors, which is what
+makes the sweep over 5 to 40 kOhm and 0 to pi/2 practical.
+
+``model/sarzo_model.sv`` holds two modules. ``sarzo_core_model`` has the control ports of
+``sarzo_core`` and drives ``el`` as a Norton source (current, return switch conductance and
+compliance). ``electrode_model`` turns that into ``el`` - ``vmid``. Both advance on a grid of
+250 ns, the electrode on its points and the core half a step later. Clock edges fall on whole
+microseconds, so neither module ever samples a signal in the same instant as the sequencer
+changes it. The results do not change between grids of 50 and 500 ns.
+
+Blocks
+------
+
+Stepped source
+   Each branch current is the difference of two measured levels, level(n) - level(n-1), where
+   level(n) is the current into ``el`` with the lowest n thermometer bits set, at ``vout`` = 0 and
+   1 uA in. Any ``therm`` pattern is summed branch by branch, so a sequencer that sets the wrong
+   bits is seen. The sum scales with ``iin`` / 1 uA and with (1 + a v), where v is ``el`` -
+   ``vmid`` and a is the measured slope at the crest (source and sink each). At a ``sign`` edge
+   the current ramps linearly from the old level to the new one and passes half the new level
+   at the measured handover time. The current is zero while ``en`` is low, while ``iin`` is
+   below ``iin_min`` and 12 us after the last ``gclk`` edge, as the clock guard does.
+
+Electrode
+   R parallel with C behind a series resistance rs, with an open (5 pF of node capacitance and
+   nothing else) and a short. The return switch conductance (``el_rst``) is in parallel at
+   ``el``. Each step is the exact exponential for a current held over the step. ``el`` stops at
+   ``vdd``/2 - 0.15 V either side of ``vmid``, where the output mirrors run out of headroom.
+
+Peak detector
+   The hold node follows a 3.2 us filter of ``el`` plus the tracking error off + g v, rises by at
+   most 10.4 mV/us and droops by (d0 + d1 v) per 1024 us. It takes the measured step as
+   ``pk_trk`` falls, and sits at ``vmid`` while ``pk_rst`` is high or ``en`` is low.
+
+Comparator
+   ``comp`` rises when ``el`` - ``vmid`` passes the rising trip point and falls below the falling
+   one. The crossing is placed between grid points, and ``comp`` follows it after the delay at
+   the bench's ramp of 0.43 mV/us, scaled by the square root of that ramp over the actual slope,
+   and never shorter than the delay at a 5.9 mV step.
+
+Converter and oscillator
+   f = k x / (1 + 2 td k x) with x = V + voff, where V is the hold voltage, or ``vref`` plus the
+   measured offset of the reference path while ``sel_ref`` is high, and V is clipped at 0.6 V.
+   Each half period of ``fosc`` is taken from the input at its start. ``fosc`` starts low on
+   ``osc_en``.
+
+Ports
+-----
+
+.. list-table:: ``sarzo_core_model`` (parameter ``STEP_NS``, 250)
+   :header-rows: 1
+   :widths: 14 8 50
+
+   * - Port
+     - Dir
+     - Description
+   * - ``vdd``
+     - real in
+     - supply (V), for the compliance of ``el``
+   * - ``iin``
+     - real in
+     - stimulator current (A), 1e-6 in normal use
+   * - ``vref``
+     - real in
+     - converter reference above ``vmid`` (V), 0.1 in normal use
+   * - ``vel``
+     - real in
+     - ``el`` - ``vmid`` (V), from ``electrode_model``
+   * - ``gclk``, ``en``, ``therm[7:0]``, ``sign``, ``el_rst``, ``pk_rst``, ``pk_trk``, ``sel_ref``, ``osc_en``
+     - in
+     - the sequencer's controls, as on ``sarzo_core``
+   * - ``iel``
+     - real out
+     - current into ``el`` (A)
+   * - ``gel``
+     - real out
+     - return switch conductance from ``el`` to ``vmid`` (S)
+   * - ``el_limit``
+     - real out
+     - compliance of ``el`` either side of ``vmid`` (V)
+   * - ``hold``
+     - real out
+     - held peak above ``vmid`` (V), for observation
+   * - ``comp``, ``fosc``
+     - out
+     - as on ``sarzo_core``
+
+.. list-table:: ``electrode_model`` (parameters ``STEP_NS``, 250, and ``NODE_F``, 5 pF)
+   :header-rows: 1
+   :widths: 14 8 50
+
+   * - Port
+     - Dir
+     - Description
+   * - ``iel``, ``gel``, ``el_limit``
+     - real in
+     - from ``sarzo_core_model``
+   * - ``r_ohm``, ``c_farad``, ``rs_ohm``
+     - real in
+     - the load, changed at any time; ``r_ohm`` of 0 or less leaves C alone
+   * - ``open``, ``short``
+     - in
+     - an open or shorted electrode in place of the load
+   * - ``discharge``
+     - in
+     - empties the load while high
+   * - ``vel``
+     - real out
+     - ``el`` - ``vmid`` (V)
+
+The package ``sarzo_load_pkg`` gives R and C of a parallel load from |Z| and the lag in rad
+(``load_r``, ``load_c``). A lag of pi/2 gives R = 0, the capacitor alone.
+
+Parameters
+----------
+
+``sarzo_core_model`` reads ``name value`` lines from the file named by
+``+sarzo_params=FILE``. An unknown name or a line it cannot read stops the run. Without a
+file the model keeps typical values close to the tt run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 22
+
+   * - Parameters
+     - Meaning
+     - From
+   * - ``src_level_1`` to ``_8``, ``snk_level_1`` to ``_8``
+     - level magnitudes (A) with n thermometer bits set
+     - ``source_levels`` deck
+   * - ``src_slope``, ``snk_slope``
+     - relative change of the crest level per volt of ``el`` - ``vmid``
+     - ``source_levels``, crest at +0.4 and -0.4 V
+   * - ``handover_down_us``, ``handover_up_us``
+     - ``sign`` edge to half of the new step-0 level
+     - ``source_levels``
+   * - ``peak_offset_mv``, ``peak_gain``
+     - tracking error off + g v
+     - ``peak_hold`` at 50, 70.7, 200 and 400 mV
+   * - ``peak_droop_mv``, ``peak_droop_gain``
+     - droop d0 + d1 v over 1024 us
+     - ``peak_hold``
+   * - ``peak_inject_mv``
+     - step as tracking ends
+     - ``peak_hold``
+   * - ``comp_trip_up_mv``, ``comp_trip_down_mv``
+     - trip points
+     - ``zc_char``
+   * - ``comp_ramp_rise_us``, ``comp_ramp_fall_us``
+     - delay past the trip point at 0.43 mV/us
+     - ``zc_char``
+   * - ``comp_step_rise_us``, ``comp_step_fall_us``
+     - delay at a 5.9 mV step
+     - ``zc_char``
+   * - ``osc_gain_hz``, ``osc_offset_mv``, ``osc_td_ns``
+     - k, voff and td
+     - ``osc_fv`` at 50, 70.7, 100, 200 and 400 mV
+   * - ``osc_ref_offset_mv``
+     - reference path against the hold path
+     - ``osc_fv`` with ``sel_ref`` high
+   * - ``el_headroom``, ``return_ohm``, ``guard_trip_us``, ``iin_min``, ``peak_filter_us``, ``peak_slew``, ``v2i_max``
+     - 0.15 V, 2 kOhm, 12 us, 0.2 uA, 3.2 us, 10.4 mV/us, 0.6 V
+     - design values, not characterised
+
+``peak_hold`` and ``zc_char`` are the project's own bench decks, run as they are. ``source_levels``
+and ``osc_fv`` are written by ``model/run_model.py``: the first steps ``sine_gen`` from its
+crest through every level of both halves in 16 us steps, and the second holds the converter
+input at each level for a few oscillator periods at a 20 ns step.
+
+Testbench and loads
+-------------------
+
+``model/model_tb.sv`` runs one measurement for each line of ``+loads=FILE``, with the harness's
+reset and start timing, and prints a ``result`` line with ``zratio``, ``phase``, ``np``,
+``nref``, ``ovr``, ``nozc`` and the clock on which ``done`` rose (6996, as in the whole-circuit
+run). ``+vdd=`` and ``+vref=`` set the supply and the reference. Compile the model file first,
+because it holds the package:
+
+::
+
+   iverilog -g2012 -o model_tb.vvp model/sarzo_model.sv model/model_tb.sv rtl/sarzo_seq.sv
+   vvp -n model_tb.vvp +sarzo_params=model_params.txt +loads=loads.txt +vdd=1.8
+
+A load line is ``label mode a b rs [iin]``:
+
+::
+
+   ref   rc    10e3    16.3e-9  0
+   lag90 zl    7070    1.5708   0
+   r50k  rc    50e3    0        0
+   open  open  0       0        0
+   short short 0       0        0
+   noiin rc    10e3    16.3e-9  0   0
+
+Mode ``rc`` takes R and C, ``zl`` takes |Z| and the lag in rad. The last column is ``iin`` and
+defaults to 1 uA. The self-checking sequencer bench can drive the same two modules directly.
+Lags of 0, pi/4 and pi/2 and loads of 5, 40 and 50 kOhm are values on the electrode's ports,
+set between measurements with ``discharge`` high. An open or shorted electrode is ``open`` or
+``short``, and no input current is ``iin`` = 0, which starves every block: ``comp`` stays low
+(``nozc``) and ``fosc`` never runs (``nref`` 0, ``ovr``). A clock stopped in Measure also stops
+``gclk``, so the source turns off 12 us later. Reset in mid-measurement and start while busy
+need nothing of the model, because it follows the sequencer's controls.
+
+Model bench
+-----------
+
+``model/run_model.py`` is the command of the ``model`` bench. It starts the whole circuit on the
+reference load in the background (``measure_ref.sp`` built from the header and netlist that
+signoff gives, with ``sine_gen`` and ``sarzo_core`` added), runs the four block decks, fits the
+parameters and runs the model on the reference load and the 56 points of the sweep in one
+Icarus run. A failed simulation, a figure that is missing or not a number, or a fit out of
+range stops it with a non-zero exit before any figure is printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Figure
+     - Meaning
+   * - ``zmag_diff_pct``
+     - model |Z| against the transistors', from the two ``zratio`` words (row ``model_zmag``)
+   * - ``model_zmag_err_pct``, ``model_phase_err_pirad``
+     - the model's errors on the reference load
+   * - ``transistor_zmag_err_pct``, ``transistor_phase_err_pirad``
+     - the whole circuit's errors in the same command
+   * - ``sweep_misses``
+     - sweep points outside 8% or 0.02 pi rad, or with no valid result (row ``model_sweep_misses``)
+   * - ``cpu_s``, ``whole_cpu_s``
+     - CPU seconds of the command's simulations, and of the whole-circuit run alone
+
+The parameters are printed too, and each sweep miss is listed in the log as a ``sweep miss:``
+line with its figures. The run folder keeps ``model_params.txt`` and ``sweep.csv``.
+
+Sweep
+-----
+
+The sweep covers eight magnitudes in equal ratios from 5 to 40 kOhm and seven lags from 0 to
+pi/2 in steps of pi/12. ``make model-sweep`` runs it at tt, ss_cold and ff_hot through a
+configuration of one bench (``run_model.py --sweep-only``, the block decks and the model
+without the whole circuit), and writes ``doc/model_sweep.txt`` (the run, each corner's worst
+errors and its misses), ``doc/model_sweep.csv`` (every point) and the error maps in
+``build/model/error_map_CORNER_FIGURE.csv`` (rows of lag, columns of |Z|).
