@@ -15,7 +15,7 @@ makes the sweep over 5 to 40 kOhm and 0 to pi/2 practical.
 compliance). ``electrode_model`` turns that into ``el`` - ``vmid``. Both advance on a grid of
 250 ns, the electrode on its points and the core half a step later. Clock edges fall on whole
 microseconds, so neither module ever samples a signal in the same instant as the sequencer
-changes it. The results do not change between grids of 50 and 500 ns.
+changes it. On five loads at tt the results did not change between grids of 50 and 500 ns.
 
 Blocks
 ------
@@ -37,9 +37,13 @@ Electrode
    ``vdd``/2 - 0.15 V either side of ``vmid``, where the output mirrors run out of headroom.
 
 Peak detector
-   The hold node follows a 3.2 us filter of ``el`` plus the tracking error off + g v, rises by at
-   most 10.4 mV/us and droops by (d0 + d1 v) per 1024 us. It takes the measured step as
-   ``pk_trk`` falls, and sits at ``vmid`` while ``pk_rst`` is high or ``en`` is low.
+   The hold node charges toward a 3.2 us filter of ``el`` plus the tracking error off + g v,
+   with a time constant of its charging path and at most 10.4 mV/us, and droops by
+   (d0 + d1 v) per 1024 us. It takes the measured step as ``pk_trk`` falls, and sits at
+   ``vmid`` while ``pk_rst`` is high or ``en`` is low. The time constant matters only on a
+   rounded crest. On the staircase of a resistor each crest step lasts 64 us and the hold
+   settles, but on the reference load the detector holds 0.33 mV less than the static error
+   says (``peak_hold`` on that load at tt), which a time constant of about 16 us gives.
 
 Comparator
    ``comp`` rises when ``el`` - ``vmid`` passes the rising trip point and falls below the falling
@@ -152,6 +156,10 @@ file the model keeps typical values close to the tt run below.
    * - ``peak_inject_mv``
      - step as tracking ends
      - ``peak_hold``
+   * - ``peak_track_us``
+     - time constant of the charging path
+     - ``peak_hold`` on the reference load, fitted by repeating its stimulus on the model's
+       detector
    * - ``comp_trip_up_mv``, ``comp_trip_down_mv``
      - trip points
      - ``zc_char``
@@ -171,7 +179,8 @@ file the model keeps typical values close to the tt run below.
      - 0.15 V, 2 kOhm, 12 us, 0.2 uA, 3.2 us, 10.4 mV/us, 0.6 V
      - design values, not characterised
 
-``peak_hold`` and ``zc_char`` are the project's own bench decks, run as they are. ``source_levels``
+``peak_hold`` and ``zc_char`` are the project's own bench decks, run as they are, except for
+one run of ``peak_hold`` with the reference load in place of its resistor. ``source_levels``
 and ``osc_fv`` are written by ``model/run_model.py``: the first steps ``sine_gen`` from its
 crest through every level of both halves in 16 us steps, and the second holds the converter
 input at each level for a few oscillator periods at a 20 ns step.

@@ -46,6 +46,41 @@ Time step cap
    no fewer iterations (561 s against 542 s), and Gear integration took 573 s, so the deck
    keeps the trapezoidal rule and 0.4 us.
 
+Real-number model
+-----------------
+
+Meas results read as figures
+   The first run of the source deck stopped with "src_8 is printed more than once". ngspice
+   echoes every ``meas`` result under its own name, in a format close to that of ``print``.
+   The bench now reads ``print`` lines (``name = value``) and ``meas`` lines (two spaces after
+   the equals sign) as separate kinds, and a name given twice of one kind still stops it.
+
+String case in Icarus
+   The first parameter reader used a ``case`` on the parameter's name. Icarus 13 compiled it and
+   then stopped at run time with "%cmp/u operand width mismatch" on every line. The model now
+   compares the name in an if-else chain.
+
+Package before its user
+   ``model_tb.sv`` calls ``sarzo_load_pkg::load_r``, and iverilog reported a syntax error at
+   that line when the testbench came before ``sarzo_model.sv`` on its command line. The model
+   file is always compiled first.
+
+Doubled oscillator edges in the characterisation
+   The first ``osc_fv`` deck counted two to eight oscillator periods at each input with a
+   20 ns step. At ff_hot it read 318 kHz at 200 mV and 584 kHz at 400 mV, where about 255 and
+   511 kHz were due, because one ``fosc`` edge was doubled in each of those counts. The fit
+   gave k = 1.53 MHz/V and voff = -9.4 mV, and the model read the reference load 3.7% high
+   (model bench at ff_hot, schematic). The deck now steps at 10 ns and prints the spread of the
+   half periods in each count, and the bench stops on a spread above 1.2. At 10 ns the
+   largest spread at ff_hot is 1.06, at 400 mV.
+
+Oscillator at the whole-circuit run's steps
+   We tried the ``osc_fv`` deck at the whole-circuit run's settings (KLU, trapezoidal, at most
+   0.4 us a step) to see whether the model could follow that run's counts. At tt it read
+   132 kHz on ``vref`` against 98 kHz at 10 ns, and 450 kHz against 394 kHz at 400 mV
+   (scratch runs of the schematic), so a few periods at coarse steps say nothing useful, and
+   the model takes the fine run.
+
 Sine generator
 --------------
 

@@ -48,6 +48,8 @@ PEAK_CREST_END_US = 2112
 PEAK_TRACK_END_US = 2336
 PEAK_NP_OPEN_US = 2624
 NP_WINDOW_US = 1024
+PEAK_PROBE = (544e-6, PEAK_TRACK_END_US * 1e-6)
+PEAK_TRACK_MAX_US = 100.0
 
 COMP_RAMP = 10e-3 / 23.256e-6
 
@@ -335,7 +337,102 @@ def characterise_peak(env, folder):
                     env)
         log = run_deck(os.path.join(folder, f"peak_{vpeak}"), text, f"peak_hold at {vpeak} V")
         readings.append((vpeak, figures(log, names)))
-    return peak_parameters(readings)
+    params = peak_parameters(readings)
+
+    # the same detector on the reference load, whose rounded crest shows how fast it tracks
+    body = peak_rc_body()
+    text = deck("peak_hold: peak detector on the reference load", body, env)
+    log = run_deck(os.path.join(folder, "peak_ref"), text, "peak_hold on the reference load")
+    track = figures(log, ["track_mv"])["track_mv"]
+    true = figures(log, ["vtrue"], measured=True)["vtrue"]
+    params["peak_track_us"] = fit_tracking(stair_points(body), params, track * 1e-3)
+    params["peak_ref_deficit_mv"] = (true - track * 1e-3) * 1e3
+    return params
+
+
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise BenchError(f"expected one line {old!r}")
+    return text.replace(old, new)
+
+
+def peak_rc_body():
+    body = bench_body("peak_hold.sp", {"vpeak": 0.0707})
+    body = replace_once(body, "rel el vmid {rload}", f"rel el vmid {REF_LOAD[0]:g}\ncel el vmid {REF_LOAD[1]:g}")
+    return replace_once(body, "meas tran vtrue find v(vtrue) at=3648u",
+                        "let vdiff = v(el) - v(vmid)\n"
+                        f"meas tran vtrue max vdiff from={PEAK_CREST_END_US - 256}u to={PEAK_TRACK_END_US}u")
+
+
+def stair_points(body):
+    """(time in s, current in A) of peak_hold's stepped current source."""
+    match = re.search(r"^vstair stair 0 pwl\((.*?)\)\s*$", body.replace("\n+", " "), re.MULTILINE)
+    if not match:
+        raise BenchError("peak_hold.sp has no vstair pwl")
+    fields = match.group(1).split()
+    if len(fields) % 2:
+        raise BenchError("vstair pwl has an odd number of fields")
+    points = []
+    for t, value in zip(fields[0::2], fields[1::2]):
+        seconds = float(t[:-1]) * 1e-6 if t.endswith("u") else float(t)
+        points.append((seconds, float(value) * 10e-6))
+    return points
+
+
+def track_reference(points, params, track_us, step=0.1e-6):
+    """Hold voltage at the end of tracking and the true crest, for peak_hold's stimulus on the
+    reference load, with the model's peak detector."""
+    r, c = REF_LOAD
+    tau_load = r * c
+    release, end = PEAK_PROBE
+    vc = points[0][1] * r
+    filtered = vc
+    hold = 0.0
+    true = -1.0
+    index = 0
+    filter_decay = 1 - math.exp(-step / (FIXED["peak_filter_us"] * 1e-6))
+    track_decay = 1 - math.exp(-step / (track_us * 1e-6)) if track_us > 0 else 1.0
+    t = 0.0
+    while t < end:
+        middle = t + step / 2
+        while index + 1 < len(points) and points[index + 1][0] <= middle:
+            index += 1
+        t0, i0 = points[index]
+        t1, i1 = points[index + 1] if index + 1 < len(points) else (t0 + 1, i0)
+        current = i0 + (i1 - i0) * (middle - t0) / (t1 - t0) if t1 > t0 else i1
+        vinf = current * r
+        vc = vinf + (vc - vinf) * math.exp(-step / tau_load)
+        t += step
+        filtered += (vc - filtered) * filter_decay
+        if t >= (PEAK_CREST_END_US - 256) * 1e-6:
+            true = max(true, vc)
+        if t < release:
+            continue
+        droop = (params["peak_droop_mv"] * 1e-3 + params["peak_droop_gain"] * hold) / (NP_WINDOW_US * 1e-6) * step
+        target = filtered + params["peak_offset_mv"] * 1e-3 + params["peak_gain"] * filtered
+        if target > hold:
+            hold += min((target - hold) * track_decay, FIXED["peak_slew"] * step)
+        else:
+            hold -= droop
+    return hold, true
+
+
+def fit_tracking(points, params, track):
+    """Tracking time constant (us) that brings the model's hold on the reference load to the
+    detector's, by bisection; 0 where the detector tracks as fast as the static fit says."""
+    if track_reference(points, params, 0.0)[0] <= track:
+        return 0.0
+    low, high = 0.0, PEAK_TRACK_MAX_US
+    if track_reference(points, params, high)[0] > track:
+        raise BenchError(f"peak detector on the reference load holds {track * 1e3:.3f} mV, "
+                         f"below even a {high} us tracking time constant")
+    for _ in range(24):
+        middle = (low + high) / 2
+        if track_reference(points, params, middle)[0] > track:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def linear_fit(xs, ys):
@@ -709,6 +806,7 @@ def main(argv):
         params.update(characterise_peak(env, folder))
         params.update(characterise_comparator(env, folder))
         params.update(characterise_oscillator(env, folder))
+        deficit = params.pop("peak_ref_deficit_mv")
         params_path = os.path.join(folder, "model_params.txt")
         write_parameters(params_path, params, env["corner"], folder)
 
@@ -723,6 +821,7 @@ def main(argv):
         write_sweep_csv(os.path.join(folder, "sweep.csv"), rows)
 
         out = {name: params[name] for name in params if not name.startswith(("src_level", "snk_level"))}
+        out["peak_ref_deficit_mv"] = deficit
         out["src_crest_ua"] = params["src_level_8"] * 1e6
         out["snk_crest_ua"] = params["snk_level_8"] * 1e6
         out.update({"model_zratio": results["ref"]["zratio"], "model_phase": results["ref"]["phase"],

@@ -63,6 +63,7 @@ module sarzo_core_model #(
   real peak_droop_gain  = 0.0006;   // and its part that scales with the hold voltage
   real peak_inject_mv   = 0.0;      // step as tracking ends
   real peak_slew        = 10.4e3;   // V/s
+  real peak_track_us    = 0.0;      // time constant of the charging path, 0 for instant
 
   real comp_trip_up_mv   = 0.04;
   real comp_trip_down_mv = -0.035;
@@ -113,6 +114,7 @@ module sarzo_core_model #(
     else if (name == "peak_droop_gain") peak_droop_gain = value;
     else if (name == "peak_inject_mv") peak_inject_mv = value;
     else if (name == "peak_slew") peak_slew = value;
+    else if (name == "peak_track_us") peak_track_us = value;
     else if (name == "comp_trip_up_mv") comp_trip_up_mv = value;
     else if (name == "comp_trip_down_mv") comp_trip_down_mv = value;
     else if (name == "comp_ramp_rise_us") comp_ramp_rise_us = value;
@@ -218,7 +220,7 @@ module sarzo_core_model #(
   end
 
   task automatic update_core();
-    real  target, scale, sum, slope, vsample_s, crossing_s, rate, delay_us, droop;
+    real  target, scale, sum, slope, vsample_s, crossing_s, rate, delay_us, droop, rise;
     real  length_us, mean;
     logic sourcing;
 
@@ -268,9 +270,11 @@ module sarzo_core_model #(
       hold = 0.0;
     end else if (pk_trk) begin
       target = filtered + peak_offset_mv * 1e-3 + peak_gain * filtered;
-      if (target > hold)
-        hold = (target - hold > peak_slew * step_s) ? hold + peak_slew * step_s : target;
-      else
+      if (target > hold) begin
+        rise = (peak_track_us > 0.0) ? (target - hold) * (1.0 - $exp(-step_s / (peak_track_us * 1e-6)))
+                                     : target - hold;
+        hold += (rise > peak_slew * step_s) ? peak_slew * step_s : rise;
+      end else
         hold -= droop;
     end else begin
       if (trk_seen)

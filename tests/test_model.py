@@ -136,6 +136,29 @@ class Peak(unittest.TestCase):
         low = run_model.peak_parameters(self.readings(offset_mv=-0.5))
         self.assertAlmostEqual(low["peak_offset_mv"], -0.5, delta=0.002)
 
+    def test_tracking_time_constant_known_answer(self):
+        params = run_model.peak_parameters(self.readings())
+        points = run_model.stair_points(run_model.peak_rc_body())
+        for track_us in (4.0, 20.0):
+            held, true = run_model.track_reference(points, params, track_us)
+            self.assertAlmostEqual(run_model.fit_tracking(points, params, held), track_us, delta=0.05)
+            self.assertAlmostEqual(true, 0.07081, delta=0.0002)
+        instant, _ = run_model.track_reference(points, params, 0.0)
+        self.assertEqual(run_model.fit_tracking(points, params, instant + 1e-4), 0.0)
+        with self.assertRaises(BenchError):
+            run_model.fit_tracking(points, params, instant - 0.02)
+
+    def test_reference_load_deck(self):
+        body = run_model.peak_rc_body()
+        self.assertIn("rel el vmid 10000\ncel el vmid 1.63e-08", body)
+        self.assertIn("meas tran vtrue max vdiff from=1856u to=2336u", body)
+        points = run_model.stair_points(body)
+        self.assertEqual(points[0], (0.0, 0.99518 * 10e-6))
+        self.assertAlmostEqual(max(i for _, i in points), 9.9518e-6)
+        self.assertAlmostEqual(min(i for _, i in points), -9.9518e-6)
+        with self.assertRaises(BenchError):
+            run_model.stair_points(body.replace("vstair stair", "vstairs stair"))
+
     def test_held_far_from_peak_fails(self):
         readings = self.readings()
         readings[1][1]["held_mv"] *= 2

@@ -133,6 +133,7 @@ on the pending list.
 | `make measure` | the whole circuit at typical on the reference load, printing |Z| and phase |
 | `make test` | builds, runs `signoff run` on each configuration in `signoff/`, then the project's own tests (`tests/run`) |
 | `make crossings` | each block's shortest bench at the five crossings, outside CI |
+| `make model-sweep` | the real-number model over 5 to 40 kOhm and 0 to pi/2 at every corner, outside CI, into `doc/model_sweep.txt` and `doc/model_sweep.csv` |
 
 CI (`.ci/run`) installs what it needs and runs `make test`.
 
@@ -143,7 +144,8 @@ CI (`.ci/run`) installs what it needs and runs `make test`.
 | `spice/` | one subcircuit a file: the leaves `sine_array`, `sine_unfold`, `bias`, `peak_det`, `zc_comp`, `v2i`, `relax_osc`, `clk_guard`, and the parents `sine_gen` and `sarzo_core` |
 | `layout/` | the Magic script of the unit array and the script that draws its picture |
 | `rtl/` | the sequencer `sarzo_seq` |
+| `model/` | the real-number model of the analog core and its testbench, the `model` bench and the sweep's configuration and record |
 | `benches/` | ngspice decks, the whole-circuit harness and the readout of its result bits |
 | `signoff/` | the configuration, its locked limits and the pending list |
 | `tests/` | the sequencer's schedule and done-clock tests and the tests of the measurement scripts |
-| `doc/` | design notes, the design review table, the crossings record and the layout picture |
+| `doc/` | design notes, the design review table, the crossings record, the model and its sweep record, and the layout picture |
