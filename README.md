@@ -135,6 +135,7 @@ on the pending list.
 | `make test` | builds, runs `signoff run` on each configuration in `signoff/`, then the project's own tests (`tests/run`) |
 | `make crossings` | each block's shortest bench at the five crossings, outside CI |
 | `bash flow/run.sh` | the sequencer through the stock OpenROAD flow in `build/flow`, printing its slack, route violations and supply current (the `flow` bench) |
+| `make model-sweep` | the real-number model over 5 to 40 kOhm and 0 to pi/2 at every corner, outside CI, into `doc/model_sweep.txt` and `doc/model_sweep.csv` |
 
 CI (`.ci/run`) installs what it needs and runs `make test`.
 
@@ -145,8 +146,9 @@ CI (`.ci/run`) installs what it needs and runs `make test`.
 | `spice/` | one subcircuit a file: the leaves `sine_array`, `sine_unfold`, `bias`, `peak_det`, `zc_comp`, `v2i`, `relax_osc`, `clk_guard`, and the parents `sine_gen` and `sarzo_core` |
 | `layout/` | the Magic script of the unit array and the script that draws its picture |
 | `rtl/` | the sequencer `sarzo_seq` and its Icarus command file with the kit's clock-gate model |
+| `model/` | the real-number model of the analog core and its testbench, the `model` bench and the sweep's configuration and record |
 | `flow/` | the sequencer's flow configuration, constraints, run script, activity testbench and report scripts |
-| `benches/` | ngspice decks, the whole-circuit harness and the readout of its result bits |
+| `benches/` | ngspice decks, the whole-circuit harness, the readout of its result bits and the sequencer's self-checking bench |
 | `signoff/` | the configuration, its locked limits and the pending list |
-| `tests/` | the sequencer's schedule, done-clock and reset tests, the planted reset fault and the tests of the measurement scripts |
-| `doc/` | design notes, the design review table, the crossings record and the layout picture |
+| `tests/` | the sequencer's schedule, done-clock and reset tests, the planted faults and the tests of the measurement scripts |
+| `doc/` | the datasheet, design notes, the design review table, the crossings record, the model and its sweep record, and the plots |
