@@ -54,8 +54,9 @@ Comparator
 Converter and oscillator
    f = k x / (1 + 2 td k x) with x = V + voff, where V is the hold voltage, or ``vref`` plus the
    measured offset of the reference path while ``sel_ref`` is high, and V is clipped at 0.6 V.
-   Each half period of ``fosc`` is taken from the input at its start. ``fosc`` starts low on
-   ``osc_en``.
+   The ramp's progress through each half period of ``fosc`` advances at the rate of the
+   present input, so an input that changes mid-ramp moves the next edge as it does in the
+   circuit. ``fosc`` starts low on ``osc_en``.
 
 Ports
 -----

@@ -635,8 +635,12 @@ def zmag_difference(model_zratio, transistor_zratio):
 def run_model(folder, params_path, loads, vdd):
     os.makedirs(folder, exist_ok=True)
     vvp = os.path.join(folder, "model_tb.vvp")
-    sources = [os.path.join(ROOT, p) for p in ("model/sarzo_model.sv", "model/model_tb.sv", "rtl/sarzo_seq.sv")]
-    build = subprocess.run(["iverilog", "-g2012", "-o", vvp] + sources, capture_output=True, text=True)
+    # the sequencer's command file names its sources from the root and brings the kit's
+    # clock-gate model
+    sources = ["model/sarzo_model.sv", "model/model_tb.sv", "-c", "rtl/sarzo_seq.f"]
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    build = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", vvp] + sources,
+                           capture_output=True, text=True, cwd=ROOT, env=env)
     if build.returncode != 0:
         raise BenchError("iverilog: " + build.stderr.strip())
     loads_path = os.path.join(folder, "loads.txt")

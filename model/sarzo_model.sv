@@ -313,21 +313,27 @@ module sarzo_core_model #(
     comp <= #((wait_s > 0.0) ? wait_s * 1e9 : 0.0) value;
   endtask
 
-  // Converter and oscillator: each half period from the input at its start
-  real osc_input, half_period_ns;
+  // Converter and oscillator: the ramp's progress through its half period advances at the
+  // rate of the present input, so an input that changes mid-ramp (sel_ref, or a held peak
+  // too small to finish a ramp in its window) moves the next edge as in the circuit
+  real osc_input, osc_rate, osc_progress, osc_wait_ns;
 
   always begin : oscillator
     fosc = 1'b0;
+    osc_progress = 0.0;
     wait (osc_en === 1'b1 && biased === 1'b1);
     while (osc_en === 1'b1 && biased === 1'b1) begin
       osc_input = sel_ref ? vref + osc_ref_offset_mv * 1e-3 : hold;
-      if (osc_frequency(osc_input) <= 0.0) begin
-        #(STEP_NS);
-      end else begin
-        half_period_ns = 0.5e9 / osc_frequency(osc_input);
-        #(half_period_ns);
+      osc_rate  = 2.0 * osc_frequency(osc_input) * 1e-9;
+      osc_wait_ns = (osc_rate > 0.0) ? (1.0 - osc_progress) / osc_rate : 2.0 * STEP_NS;
+      if (osc_wait_ns <= STEP_NS) begin
+        #(osc_wait_ns);
+        osc_progress = 0.0;
         if (osc_en === 1'b1)
           fosc = ~fosc;
+      end else begin
+        #(STEP_NS);
+        osc_progress += osc_rate * STEP_NS;
       end
     end
   end
