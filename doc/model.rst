@@ -246,7 +246,8 @@ range stops it with a non-zero exit before any figure is printed.
    * - ``cpu_s``, ``whole_cpu_s``
      - CPU seconds of the command's simulations, and of the whole-circuit run alone
 
-The parameters are printed too, and each sweep miss is listed in the log as a ``sweep miss:``
+The parameters are printed too, with ``peak_ref_error_mv`` (the detector's held error on the
+reference load, which sets ``peak_track_us``), and each sweep miss is listed in the log as a ``sweep miss:``
 line with its figures. The run folder keeps ``model_params.txt`` and ``sweep.csv``.
 
 Sweep

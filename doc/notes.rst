@@ -74,12 +74,31 @@ Doubled oscillator edges in the characterisation
    half periods in each count, and the bench stops on a spread above 1.2. At 10 ns the
    largest spread at ff_hot is 1.06, at 400 mV.
 
+Peak detector on a rounded crest
+   ``peak_hold`` reads the detector on the staircase of a resistor, whose crest step lasts
+   64 us, and the first model took its tracking error of 0.68 mV at 70.7 mV as a static offset.
+   The same deck with the reference load in place of the resistor reads 0.35 mV above the true
+   crest of ``el`` at tt, because the hold lags a rounded crest. The model now charges the hold
+   with a time constant that the bench fits to that run (15.8 us at tt, 11.4 us at ss_cold,
+   15.9 us at ff_hot). On the reference load this moves the held value by 0.3 mV, less than one
+   count of Np, so ``zratio`` did not change, but a capacitor alone at 40 kOhm now reads
+   0.5% lower (model, tt).
+
 Oscillator at the whole-circuit run's steps
    We tried the ``osc_fv`` deck at the whole-circuit run's settings (KLU, trapezoidal, at most
    0.4 us a step) to see whether the model could follow that run's counts. At tt it read
    132 kHz on ``vref`` against 98 kHz at 10 ns, and 450 kHz against 394 kHz at 400 mV
    (scratch runs of the schematic), so a few periods at coarse steps say nothing useful, and
    the model takes the fine run.
+
+Model against the whole circuit at ff_hot
+   The model bench on commit e9611a9 read ``zmag_diff_pct`` = +4.14% at ff_hot, against +1.66%
+   at tt and +0.69% at ss_cold (limit 2%). Np agrees (186 in the model, 188 on transistors) and
+   Nref does not (261 and 275). The whole-circuit run has six ``fosc`` half periods shorter than
+   a quarter of the mean in the Nref window and two in the Np window, which the bench counts
+   from the analog ``fosc``. At the whole-circuit run's 0.4 us steps the oscillator doubles
+   edges and runs fast, as ``osc_char``'s coarse run shows, so the row waits on
+   ``osc_double_edges``.
 
 Sine generator
 --------------

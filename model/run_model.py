@@ -346,7 +346,7 @@ def characterise_peak(env, folder):
     track = figures(log, ["track_mv"])["track_mv"]
     true = figures(log, ["vtrue"], measured=True)["vtrue"]
     params["peak_track_us"] = fit_tracking(stair_points(body), params, track * 1e-3)
-    params["peak_ref_deficit_mv"] = (true - track * 1e-3) * 1e3
+    params["peak_ref_error_mv"] = track - true * 1e3
     return params
 
 
@@ -806,7 +806,7 @@ def main(argv):
         params.update(characterise_peak(env, folder))
         params.update(characterise_comparator(env, folder))
         params.update(characterise_oscillator(env, folder))
-        deficit = params.pop("peak_ref_deficit_mv")
+        peak_ref_error = params.pop("peak_ref_error_mv")
         params_path = os.path.join(folder, "model_params.txt")
         write_parameters(params_path, params, env["corner"], folder)
 
@@ -821,7 +821,7 @@ def main(argv):
         write_sweep_csv(os.path.join(folder, "sweep.csv"), rows)
 
         out = {name: params[name] for name in params if not name.startswith(("src_level", "snk_level"))}
-        out["peak_ref_deficit_mv"] = deficit
+        out["peak_ref_error_mv"] = peak_ref_error
         out["src_crest_ua"] = params["src_level_8"] * 1e6
         out["snk_crest_ua"] = params["snk_level_8"] * 1e6
         out.update({"model_zratio": results["ref"]["zratio"], "model_phase": results["ref"]["phase"],

@@ -106,6 +106,38 @@ A whole-circuit run must finish within 10 minutes of one core, and it does not y
 about 1.3 ms an iteration over some 680 BSIM4 devices. The counts of time points and
 iterations do not depend on the machine, so they are the figures to compare between runs.
 
+### Real-number model
+
+The `model` bench is newer than the CI run above, and `doc/model.rst` describes it. It measures
+the blocks in short decks at its corner, runs the real-number model with those parameters on
+the reference load and on the sweep, and runs the whole circuit on the same load in the same
+command. The figures below come from `signoff sim signoff/sarzo.toml model` on commit e9611a9,
+one corner at a time. Model figures come from the model with parameters from the schematic
+block decks (unit array extracted), and transistor figures from that command's whole-circuit
+run (schematic, unit array extracted).
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Model \|Z\| against the transistors (`zmag_diff_pct`) | within 2% | +1.66% | +0.69% | +4.14% |
+| Model \|Z\| error, reference load | | +1.24% | +0.69% | +0.69% |
+| Model phase error, reference load (pi rad) | | +0.0029 | +0.0029 | +0.0029 |
+| Transistor \|Z\| error, reference load | | -0.42% | -0.00% | -3.32% |
+| Transistor phase error, reference load (pi rad) | | +0.0049 | +0.0049 | +0.0058 |
+| Np and Nref, model | | 144, 201 | 114, 160 | 186, 261 |
+| Np and Nref, transistors | | 143, 203 | 116, 164 | 188, 275 |
+| `fosc` half periods under a quarter of the mean, Np and Nref windows, transistors | | 0, 0 | 0, 2 | 2, 6 |
+| Sweep points outside 8% or 0.02 pi rad, of 56 (stretch) | 0 | 0 | 0 | 0 |
+| CPU of the command, and of its whole-circuit run | | 752 s, 651 s | 710 s, 611 s | 961 s, 855 s |
+
+At ff_hot the model reads 4.14% above the transistors and misses the row. The two agree on
+Np within 1.1% (186 against 188), but the whole circuit counts 275 edges on `vref` where the
+model, with the oscillator deck's 10 ns steps, counts 261, and six of its half periods in that
+window are shorter than a quarter of the mean. At the whole-circuit run's steps (KLU,
+trapezoidal, at most 0.4 us) the oscillator doubles edges and runs fast (pending
+`osc_double_edges`), which also accounts for most of the transistors' -3.3% at ff_hot, so this
+row waits on that item. `make model-sweep` keeps the sweep's record in `doc/model_sweep.txt`,
+and every point in `doc/model_sweep.csv`.
+
 ### Layout
 
 The unit array is drawn by `layout/sine_array.tcl` from the kit's nfet_01v8 generator: 260
