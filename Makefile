@@ -10,7 +10,7 @@ export PDK_ROOT
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all layout measure test signoff unit crossings model-sweep clean
+.PHONY: all layout measure test signoff unit crossings model-sweep plots clean
 
 all: build/rtl/sarzo_seq.vvp
 
@@ -71,6 +71,11 @@ model-sweep: all layout
 	python3 model/sweep.py record build/model/sweep doc/model_sweep.txt doc/model_sweep.csv build/model \
 		$(SWEEP_CORNERS) || status=1; \
 	exit $$status
+
+# datasheet plots from the last `make test` and the sweep's record, outside CI; needs matplotlib
+PLOT_PYTHON ?= python3
+plots:
+	$(PLOT_PYTHON) doc/plots.py build/signoff/sarzo/spec doc doc/model_sweep.csv
 
 clean:
 	rm -rf build

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a run of `make test`: plots.py SPEC_DIR OUT_DIR [SWEEP_CSV].
+"""Datasheet plots from a run of `make test` and the model sweep's record.
 
-SPEC_DIR is build/signoff/sarzo/spec of that run. The PNGs in doc/ are written by this script.
+Usage: plots.py SPEC_DIR OUT_DIR SWEEP_CSV
+SPEC_DIR is build/signoff/sarzo/spec of that run, and SWEEP_CSV is doc/model_sweep.csv.
+The PNGs in doc/ are written by this script.
 """
 
 import csv
@@ -105,14 +107,68 @@ def supply(spec_dir, out_dir):
     figure.savefig(os.path.join(out_dir, "supply.png"), dpi=DPI)
 
 
+def sweep(path, out_dir):
+    with open(path) as handle:
+        rows = [row for row in csv.DictReader(handle)]
+    if not rows:
+        raise SystemExit(f"sweep: no points in {path}")
+
+    # |Z| error map at tt
+    points = [row for row in rows if row["corner"] == "tt"]
+    zmags = sorted({float(row["zmag_kohm"]) for row in points})
+    lags = sorted({float(row["lag_pirad"]) for row in points})
+    grid = [[math.nan] * len(zmags) for _ in lags]
+    for row in points:
+        grid[lags.index(float(row["lag_pirad"]))][zmags.index(float(row["zmag_kohm"]))] = \
+            float(row["zmag_err_pct"])
+    figure, axis = plt.subplots(figsize=SIZE)
+    image = axis.imshow(grid, origin="lower", aspect="auto", cmap="RdBu_r", vmin=-8, vmax=8)
+    axis.set_xticks(range(len(zmags)), [f"{z:g}" for z in zmags])
+    axis.set_yticks(range(len(lags)), [f"{lag:.3g}" for lag in lags])
+    for j, lag_row in enumerate(grid):
+        for i, value in enumerate(lag_row):
+            axis.text(i, j, f"{value:+.1f}", ha="center", va="center", fontsize=6)
+    axis.set_xlabel("|Z| (kOhm)")
+    axis.set_ylabel("lag (pi rad)")
+    axis.set_title("Model |Z| error (%) over the sweep, tt (limit 8%)", fontsize=9)
+    figure.colorbar(image)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out_dir, "model_zmag_map.png"), dpi=DPI)
+
+    # phase error against lag at every corner, worst over the magnitudes
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        by_lag = {}
+        for row in rows:
+            if row["corner"] == corner:
+                lag = float(row["lag_pirad"])
+                error = float(row["phase_err_pirad"])
+                by_lag.setdefault(lag, []).append(error)
+        if not by_lag:
+            raise SystemExit(f"sweep: no points at {corner}")
+        lags = sorted(by_lag)
+        axis.plot(lags, [max(by_lag[lag]) for lag in lags], "o-", label=f"{corner}, highest")
+        axis.plot(lags, [min(by_lag[lag]) for lag in lags], "o--", label=f"{corner}, lowest")
+    axis.axhline(0.02, color="r", lw=0.8, label="limit")
+    axis.axhline(-0.02, color="r", lw=0.8)
+    axis.set_xlabel("lag (pi rad)")
+    axis.set_ylabel("phase error (pi rad)")
+    axis.set_title("Model phase error over 5 to 40 kOhm, against lag", fontsize=9)
+    axis.legend(fontsize=6, ncol=3)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out_dir, "model_phase.png"), dpi=DPI)
+
+
 def main(argv):
-    if len(argv) not in (3, 4):
-        print(__doc__.strip().splitlines()[0], file=sys.stderr)
+    if len(argv) != 4:
+        print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
-    spec_dir, out_dir = argv[1], argv[2]
+    spec_dir, out_dir, sweep_csv = argv[1:]
     sine_steps(spec_dir, out_dir)
     hold_error(values(spec_dir), out_dir)
     supply(spec_dir, out_dir)
+    sweep(sweep_csv, out_dir)
     return 0
 
 
