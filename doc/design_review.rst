@@ -30,15 +30,16 @@ First review
        the last edge window has closed.
      - ``measure_ref`` phase rows (``function_phase_tt``, ``phase_ref``); the sequencer test in
        ``tests/run`` checks that the sine never stops while ``pk_trk`` is high, at lags of
-       0.5, 30.5, 128.5 and 250.5 us. The self-checking logic bench around the model is
-       pending (``logic_bench``).
+       0.5, 30.5, 128.5 and 250.5 us. The self-checking logic bench around the model
+       (``logic_bench``) measures at lags of 0, pi/4 and pi/2 with no ``nozc``.
    * - 2
      - The oscillator's threshold delay adds 2 td to each period, so Np/Nref read high by
        2 td (f_ref - f_p), 3 to 4% with a 400 mV reference.
      - blocks ``zmag_ref``
      - ``vref`` sits 100 mV above ``vmid`` and td is held to 50 ns.
      - ``zmag_ref`` at every corner; ``osc_char`` prints td and the ratio errors at 50, 70.7 and
-       400 mV. The model bench that carries td is pending (``model``).
+       400 mV. The ``model`` bench fits td from its own oscillator deck at each corner and
+       compares the model with the transistors (``model_zmag``).
    * - 3
      - At a zero crossing the step-0 current had to charge a cold output mirror, 5 to 15 us
        late on 6 kOhm.
@@ -50,8 +51,8 @@ First review
        the two counts by 1.6 to 3.3%.
      - margin
      - Cascoded output and copy; the 100 mV reference.
-     - ``zmag_ref``; ``osc_char`` ratio errors. The model bench's V-to-I figures are pending
-       (``model``).
+     - ``zmag_ref``; ``osc_char`` ratio errors; the ``model`` bench's converter and oscillator
+       fit at each corner.
    * - 5
      - A hold capacitor on ``vss`` stores the ``vmid`` source drop, 1% per 100 Ohm.
      - blocks ``zmag_ref``
@@ -61,14 +62,15 @@ First review
      - Starting the sine at pi/4 left a start transient that never decays near pi/2.
      - sweep misses
      - Start at the crest.
-     - ``measure_ref``; ``sine_charge`` starts at the crest into a capacitor alone. The model
-       sweep to pi/2 is pending (``model``).
+     - ``measure_ref``; ``sine_charge`` starts at the crest into a capacitor alone; the model
+       sweep to pi/2 (``model_sweep_misses``, record of ``make model-sweep``).
    * - 7
      - 40 kOhm was exactly full scale and overflowed ``zratio``.
      - sweep misses
      - Full scale 8 x ``vref``, ``zratio`` in 1/1024, ``ovr`` at a ratio of 4.5.
      - The sequencer test in ``tests/run`` runs ratios of 4.0 and 4.6 (``ovr`` clear, then set).
-       The logic bench at 40 and 50 kOhm and the model sweep are pending.
+       The logic bench measures 40 kOhm (``ovr`` clear) and 50 kOhm (``ovr`` set), and the
+       model sweep reaches 40 kOhm.
    * - 8
      - A clock stopping in Settle or Measure froze ``therm`` with ``en`` high and left up to
        10 uA DC in the electrode.
@@ -82,7 +84,8 @@ First review
      - About 110 ungated flops cost 2.9 to 3.2 uA, not 2.0 uA.
      - margin
      - Clock-gated counters and result registers.
-     - Pending (``flow``, goal ``supply_total_ua``): the sequencer has no gating or flow yet.
+     - The ``flow`` bench's ``logic_ua`` (row ``logic_current``) and the goal ``supply_total_ua``.
+       The sequencer has 216 flops behind 12 clock gates and reads 1.73 uA at tt.
    * - 10
      - The sine steps on the counting clock, so the four edge delays share one rounding.
      - minor
@@ -166,7 +169,7 @@ Third review
        term at the top of the range.
      - sweep margin
      - None in the circuit. The model carries the transient.
-     - Pending (``model``, ``model_sweep_misses``).
+     - The model sweep (``model_sweep_misses``) at the same corner as each ``model`` run.
    * - 16
      - With mismatch, source and sink gains differ by 0.92% sigma, 29 nA sigma of DC into
        ``el``. On a capacitor alone that ramps 3.7 mV a period, 15.6 mV by the last crest, a
@@ -175,8 +178,9 @@ Third review
      - hazard on capacitive loads
      - None yet. A real electrode has a Faradaic leak, and the return switch clears the
        charge after each measurement.
-     - Pending: the model with the measured gain mismatch (``model``). ``el_return`` covers
-       the charge after the measurement only.
+     - Not covered on a capacitor alone. The model has no mismatch input yet; a scratch model
+       run at tt with the source gain raised by 0.92% read +8.2% on a capacitor alone, a sweep
+       miss. ``el_return`` covers the charge after the measurement only.
    * - 17
      - ``osc_en`` rises at Measure + 2304 while the sine runs 256 more clocks, so the
        oscillator and the sine draw together. At the plan's budgets that is 12.3 uA, hidden
