@@ -325,3 +325,76 @@ Oscillator at 200 kHz
    32% low at ff_1v7_hot, and whole-circuit runs of ``measure_ref`` with it had not finished
    after 20 minutes at any corner. The 100 kHz two-capacitor oscillator stays, so Np and Nref
    are about half the plan's counts (Nref about 205 at tt), with both edges counted.
+
+Double edges at coarse steps
+   ``osc_char``'s coarse run (KLU, trapezoidal, steps of at most 0.4 us) read ``double_edges``
+   of 21, 9 and 21 at tt, ss_cold and ff_hot (schematic). In one long step comparator B
+   tripped, the latch flipped, the reset emptied ``cb`` and the comparator released. The latch
+   nodes were pulled down by two-unit sinks, which cannot carry the current that the
+   trapezoidal rule reverses in the next step, so the latch flipped back. The same run stopped
+   for 100 us at 400 mV at tt (2 edges where about 78 were due), with ``pa`` and ``pb``
+   alternating about 0.79 V and both comparators released, because a step much longer than the
+   latch's regeneration time leaves its metastable point nearly neutral. The run still passed
+   its edge check, which only asks for more than 100 edges in all. The latch is gone. The phase
+   is now the charge on a 100 fF MIM node (``phase``) that only bounded copies of the signal
+   current drive, so one step can move it by a bounded amount but cannot leave it at a
+   metastable point. ``osc_char`` now reads ``double_edges`` of 0 at all three corners.
+
+Strong latch and slow reset gates
+   Our first attempts kept the latch. A ratioed latch with full-strength pull-downs still gave
+   9 double edges at tt in the coarse run and stalled for 5 to 30 us at a time. Adding reset
+   gates that one ``vbp`` unit charged into 50 to 110 fF gave 4 to 17 double edges at tt. The
+   switched drain of the bias pfet kicked ``vbp``, a gate node held hard down and weakly up rang
+   between -0.6 and 2.1 V, and at 400 mV the oscillator locked with both comparators tripped
+   once a reset had not finished before the other trip.
+
+Time points of the phase node
+   A phase held on two MIM nodes, each set by its own comparator and cleared by the other,
+   gave no double edges at any corner but took 7129 to 8551 coarse points. Every resolved
+   ramp and threshold crossing costs a few points whatever its speed, so the number of
+   events per edge is what counts. One phase node, comparators without gain stages and a
+   pfet pair steering ``ichg`` brought tt to about 4400. The pair holds ``ichg`` about 1.09 V at
+   tt, so the node no longer jumps between the capacitor voltages. Each comparator is now a
+   pair with a diode on each side, and copies of the diode currents drive the phase node,
+   four units up from B and six down from A. The trip is soft, spread over about 100 mV of
+   ramp, but all its currents are shares of the signal current, so it scales with the period.
+   The I R resistors that cancelled the old gain stage's delay then gave ``td_ns`` of -8 to
+   -12 and ``ratio400_err_pct`` of 0.5 to 0.75 at tt, and were removed.
+
+Reset of the idle capacitor
+   A current sink behind a switch left the node between them floating at coarse steps. It
+   went to 3.75 V and threw ``ca`` to 0.62 V when the switch opened (1 double edge at tt and 2
+   at ff_hot in a variant with stronger holds). A sink fed from the other comparator's idle
+   current locked up at ff_hot with both capacitors above the threshold, and a sink gated by a
+   pass switch from ``idis`` kicked that bias and gave 202 to 238 double edges at ss_cold. A
+   bare l=8 switch took 15% more points. Each capacitor is now reset through 0.36 MOhm and a
+   small switch (R C 0.2 us). A longer resistor (l=400) saves points but leaves charge at
+   400 mV, giving ``ratio400_err_pct`` of 0.52 at tt and 0.66 at ff_hot.
+
+Reset against hold
+   With the holds and the resets switched at the steering threshold, the phase could stop
+   half-way for one long step, the reset then ended the trip that drove it, and the opposite
+   hold turned it back. This gave 1 double edge in 32 extra coarse runs at step limits of 0.25
+   to 0.7 us, and 1 at ss_cold with a two-stage inverter chain. The resets now have their own
+   thresholds, 60 to 80 mV below (A) and above (B) the steering threshold at tt, so the hold
+   has turned over before a reset acts.
+
+False edge from the output chain
+   With ``fosc`` two inverters after the steering threshold, ``osc_char`` read 2 double edges at
+   ss_cold. A long step ended with the chain half switched, and the second inverter, which
+   had kept a trapezoidal ringing current at its rail, swung past its final value and back.
+   ``fosc`` is now the first inverter on the phase node and also steers ``ca``. A two-unit
+   current-limited output stage avoided the false edge too, but its threshold moves the other
+   way over corners and gave ``duty_pct`` of 47.9, 49.5 and 45.9. With the present circuit,
+   27 extra coarse runs (step limits of 0.25 to 0.7 us, reset resistor and phase capacitor 10%
+   off) gave no double edge. ``cb`` is 7% smaller than ``ca`` for 50% duty.
+
+Open: coarse time points
+   ``coarse_points`` reads 4546, 3877 and 5360 at tt, ss_cold and ff_hot, against 2917, 3528 and
+   4531 before (+56%, +10% and +18%). The figure at tt before counted the 100 us stall at
+   400 mV, and at the other corners the old circuit took about 12.5 points an edge, which would
+   give about 3950 at tt. The present circuit takes about 16.5 points an edge. At 400 mV,
+   ff_hot, the whole half period of about 1 us runs at steps below 0.13 us, set by the reset
+   and by the ramp through the comparator input. The points scale with the frequency, so the
+   +15% limit at ff_hot would need ``f_ref_khz`` about 7% lower than before. A whole-circuit run
+   of ``measure_ref`` at tt took 79368 points and 968 s (69805 and 879 s before).
