@@ -114,6 +114,10 @@ let ok_fine = (tpk2 lt 255u) and (t4002 lt 355u) and (t502 lt 575u) and (tref2 l
 tran 1u 740u 0 0.4u
 let double_edges = 0
 let edges = 0
+let n_pk = 0
+let n_400 = 0
+let n_50 = 0
+let n_ref = 0
 let tprev = -1
 let k = 1
 let more = 1
@@ -145,13 +149,34 @@ while more
     if (tprev > 0) and (te - tprev < 0.125e-3/f_seg)
       let double_edges = double_edges + 1
     end
+    if (te > 40u) and (te < 255u)
+      let n_pk = n_pk + 1
+    end
+    if (te > 265u) and (te < 355u)
+      let n_400 = n_400 + 1
+    end
+    if (te > 365u) and (te < 575u)
+      let n_50 = n_50 + 1
+    end
+    if (te > 585u) and (te < 740u)
+      let n_ref = n_ref + 1
+    end
     let tprev = te
     let edges = edges + 1
     let k = k + 1
   end
 end
 let coarse_points = length(time)
-if tran1.ok_fine and (edges > 100)
+
+* A segment that stalls at coarse steps hides its double edges, so each must give at
+* least 80% of the edges that the fine run's frequency calls for.
+let ok_pk = n_pk ge 0.8*2*tran1.f_pk_khz*1e3*215u
+let ok_400 = n_400 ge 0.8*2*tran1.f_400_khz*1e3*90u
+let ok_50 = n_50 ge 0.8*2*tran1.f_50_khz*1e3*210u
+let ok_ref = n_ref ge 0.8*2*tran1.f_ref_khz*1e3*155u
+let ok_coarse = ok_pk and ok_400 and ok_50 and ok_ref
+print n_pk n_400 n_50 n_ref
+if tran1.ok_fine and ok_coarse
   print double_edges edges coarse_points
 end
 .endc

@@ -73,7 +73,8 @@ Double oscillator edges in the whole run
    trapezoidal rule with damping (``xmu``), stops the oscillator instead, with the latch held at
    its metastable point, because an implicit rule with a step much longer than the latch's
    regeneration time damps even an unstable mode. ``trtol=1`` removes the double edges but
-   takes three times the time points.
+   takes three times the time points. The oscillator has since been rebuilt without a latch
+   (Converter and oscillator, "Double edges at coarse steps").
 
 Netlist counters unknown after the clock gates went in
    The first simulation of the routed netlist (``flow/run.sh``, kit functional models) gave
@@ -335,7 +336,9 @@ Double edges at coarse steps
    for 100 us at 400 mV at tt (2 edges where about 78 were due), with ``pa`` and ``pb``
    alternating about 0.79 V and both comparators released, because a step much longer than the
    latch's regeneration time leaves its metastable point nearly neutral. The run still passed
-   its edge check, which only asks for more than 100 edges in all. The latch is gone. The phase
+   its edge check, which only asked for more than 100 edges in all. Each input segment must now
+   give 80% of the edges that the fine run's frequency calls for, or ``double_edges`` is not
+   printed, and the old circuit reads 0 edges at 400 mV there. The latch is gone. The phase
    is now the charge on a 100 fF MIM node (``phase``) that only bounded copies of the signal
    current drive, so one step can move it by a bounded amount but cannot leave it at a
    metastable point. ``osc_char`` now reads ``double_edges`` of 0 at all three corners.
