@@ -149,6 +149,39 @@ DRC (KLayout deck and Magic's full rules) and LVS, and the extracted array holds
 
 ![sine_array layout](doc/sine_array_layout.png)
 
+### Sequencer
+
+The sequencer's counters and result registers sit behind 12 of the kit's clock gates
+(`sky130_fd_sc_hd__dlclkp_1`), each on `clk` or `fosc` with nothing in front of it, so each
+group is clocked only inside its window or on the edge that loads it. The RTL has 216 flops.
+Three command benches judge it, and no corner bears on them:
+
+- `logic` runs the self-checking bench `benches/logic_tb.sv` around the real-number model
+  with its typical parameters (64 checks: lags of 0, pi/4 and pi/2, 5, 40 and 50 kOhm, two
+  measurements back to back on a capacitor, an open and a shorted electrode, no input
+  current, start while busy, reset in Measure and the clock stopped in Measure), and the
+  Icarus reset test `tests/rtl/seq_reset_tb.sv`, which lists every output bit that is X or Z
+  after reset.
+- `flow` takes the sequencer through the stock OpenROAD flow on sky130hd (`flow/run.sh`),
+  with CORNERS = slow fast and a 5% derate, through detailed route and short of `make lvs`,
+  and reads the current from the routed netlist with the activity of one measurement.
+- `tests/run` keeps the directed schedule test and the done-clock test in Icarus.
+
+### Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project. Its first lines say
+that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `steer_bit` | branch 5's steering switch on the thermometer bit of branch 6 (`spice/sine_unfold.spice`) | `step_error` (`sine_steps`) |
+| `peak_load` | the peak detector's offset-cancelling load drawn w=3 instead of w=4.3 (`spice/peak_det.spice`), which the model takes as its offset | `model_char_zmag` (`model_char`, the model from its block decks) |
+| `array_counts` | the unit counts of b0 and b1 swapped in the array script (`layout/sine_array.tcl`) | `step_error` on the extracted array |
+| `edge_polarity` | the edge windows wait for the wrong comparator edge (`rtl/sarzo_seq.sv`) | the schedule test in `tests/run` ("FAIL phase") |
+
+`tests/run` also plants `tests/faults/reset_phase.patch` (phase left out of the reset) in a copy
+of the RTL and requires the reset test to list those 12 bits.
+
 ## Using it
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45 (XSPICE and
@@ -168,6 +201,7 @@ on the pending list.
 | `make crossings` | each block's shortest bench at the five crossings, outside CI |
 | `bash flow/run.sh` | the sequencer through the stock OpenROAD flow in `build/flow`, printing its slack, route violations and supply current (the `flow` bench) |
 | `make model-sweep` | the real-number model over 5 to 40 kOhm and 0 to pi/2 at every corner, outside CI, into `doc/model_sweep.txt` and `doc/model_sweep.csv` |
+| `make plots` | the datasheet's plots from the last `make test` and the sweep's record, outside CI (needs matplotlib, `PLOT_PYTHON=...`) |
 
 CI (`.ci/run`) installs what it needs and runs `make test`.
 
