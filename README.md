@@ -154,7 +154,7 @@ DRC (KLayout deck and Magic's full rules) and LVS, and the extracted array holds
 The sequencer's counters and result registers sit behind 12 of the kit's clock gates
 (`sky130_fd_sc_hd__dlclkp_1`), each on `clk` or `fosc` with nothing in front of it, so each
 group is clocked only inside its window or on the edge that loads it. The RTL has 216 flops.
-Three command benches judge it, and no corner bears on them:
+Two command benches judge it, and no corner bears on them, and the project's own tests add two more:
 
 - `logic` runs the self-checking bench `benches/logic_tb.sv` around the real-number model
   with its typical parameters (64 checks: lags of 0, pi/4 and pi/2, 5, 40 and 50 kOhm, two
@@ -165,7 +165,7 @@ Three command benches judge it, and no corner bears on them:
 - `flow` takes the sequencer through the stock OpenROAD flow on sky130hd (`flow/run.sh`),
   with CORNERS = slow fast and a 5% derate, through detailed route and short of `make lvs`,
   and reads the current from the routed netlist with the activity of one measurement.
-- `tests/run` keeps the directed schedule test and the done-clock test in Icarus.
+- `tests/run` keeps the directed schedule test and the done-clock test in Icarus (not a signoff bench).
 
 ### Planted faults
 
