@@ -175,3 +175,5 @@ error at 50 mV. One ``measure_ref`` run there, outside CI with ``signoff sim``, 
 
 That run took 850 s of CPU (65,366 time points, 430,070 Newton iterations), with the
 schematic and the extracted unit array.
+
+.. |Z| replace:: \|Z\|

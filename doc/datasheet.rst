@@ -162,3 +162,5 @@ Electrical characteristics and from the model sweep's record.
 .. figure:: sine_array_layout.png
 
    The unit array as drawn, 198 by 171 um.
+
+.. |Z| replace:: \|Z\|

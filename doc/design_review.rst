@@ -228,3 +228,5 @@ Third review
      - minor, outside the 5 to 40 kOhm range
      - None.
      - Not covered by a test.
+
+.. |Z| replace:: \|Z\|

@@ -260,3 +260,5 @@ configuration of one bench (``run_model.py --sweep-only``, the block decks and t
 without the whole circuit), and writes ``doc/model_sweep.txt`` (the run, each corner's worst
 errors and its misses), ``doc/model_sweep.csv`` (every point) and the error maps in
 ``build/model/error_map_CORNER_FIGURE.csv`` (rows of lag, columns of |Z|).
+
+.. |Z| replace:: \|Z\|

@@ -715,18 +715,24 @@ def describe_miss(row):
 COUNT_WINDOWS = {"np": (4773, 5797), "nref": (5893, 6917)}
 
 
+def seconds(us):
+    """A time in microseconds as plain seconds, the one form that ngspice's let and meas both
+    read (a let expression refuses "4773u")."""
+    return f"{us * 1e-6:.9f}"
+
+
 def short_edges():
     """Control lines that count the fosc half periods under a quarter of their window's mean,
     the doubled edges that coarse time steps can give, into short.txt."""
     lines = ["* fosc half periods under a quarter of their window's mean"]
     for name, (begin, end) in COUNT_WINDOWS.items():
         redirect = ">" if name == "np" else ">>"
-        lines += [f"let nedges = mean(fedge*(tedge gt {begin}u)*(tedge lt {end}u))*(npoints-1)",
-                  f"let halfmean = {end - begin}u/nedges",
+        lines += [f"let nedges = mean(fedge*(tedge gt {seconds(begin)})*(tedge lt {seconds(end)}))*(npoints-1)",
+                  f"let halfmean = {seconds(end - begin)}/nedges",
                   "let short = 0", "let tprev = 0", "let k = 1",
-                  "while k < nedges + 0.5",
-                  f"  meas tran te when v(fosc)=vdd0/2 cross=$&k td={begin}u",
-                  "  if (k > 1) and (te - tprev < 0.25*halfmean)",
+                  "while k lt nedges + 0.5",
+                  f"  meas tran te when v(fosc)=vdd0/2 cross=$&k td={seconds(begin)}",
+                  "  if (k gt 1) and (te - tprev lt 0.25*halfmean)",
                   "    let short = short + 1",
                   "  end",
                   "  let tprev = te",

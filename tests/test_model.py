@@ -354,7 +354,38 @@ class Decks(unittest.TestCase):
         self.assertEqual(text.count(".endc"), 1)
         self.assertLess(text.index('echo "np_short'), text.index('echo "nref_short'))
         self.assertLess(text.index('echo "nref_short'), text.index(".endc"))
-        self.assertIn("td=5893u", text)
+        self.assertIn("td=0.005893000", text)
+
+    def short_counts(self, glitch_us):
+        """The short-edge lines in ngspice on a 100 kHz square wave, with one 0.3 us pulse in a
+        low half period at glitch_us."""
+        folder = tempfile.mkdtemp(prefix="short_edges_", dir=BUILD)
+        with open(os.path.join(folder, "toy.sp"), "w") as handle:
+            handle.write(f"""short half periods of a toy fosc
+vsq sq 0 pulse(0 1.8 1u 20n 20n 4.98u 10u)
+vgl gl 0 pulse(0 1.8 {glitch_us}u 10n 10n 0.3u 1)
+bfo fosc 0 v=max(v(sq),v(gl))
+vdd vdd 0 1.8
+.control
+tran 0.2u 7m 0 0.2u
+let vdd0 = v(vdd)[0]
+let fhigh = v(fosc) gt vdd0/2
+let npoints = length(time)
+let fedge = abs(fhigh[1,npoints-1] - fhigh[0,npoints-2])
+let tedge = time[1,npoints-1]
+{run_model.short_edges()}
+.endc
+.end
+""")
+        result = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=folder, capture_output=True, text=True)
+        self.assertNotIn("rror", result.stdout + result.stderr)
+        with open(os.path.join(folder, "short.txt")) as handle:
+            return handle.read().split()
+
+    def test_short_half_periods_known_answer(self):
+        self.assertEqual(self.short_counts(5007.5), ["np_short", "1", "nref_short", "0"])
+        self.assertEqual(self.short_counts(6007.5), ["np_short", "0", "nref_short", "1"])
+        self.assertEqual(self.short_counts(3007.5), ["np_short", "0", "nref_short", "0"])
 
     def test_unknown_include_fails(self):
         with self.assertRaises(BenchError):
