@@ -72,10 +72,13 @@ model-sweep: all layout
 		$(SWEEP_CORNERS) || status=1; \
 	exit $$status
 
-# datasheet plots from the last `make test` and the sweep's record, outside CI; needs matplotlib
+# datasheet plots and table of characteristics from the last `make test` and the sweep's
+# record, outside CI; needs matplotlib, and RUN names the run in the table
 PLOT_PYTHON ?= python3
 plots:
+	@test -n "$(RUN)" || { echo 'name the run: make plots RUN="CI run of commit ..."' >&2; exit 1; }
 	$(PLOT_PYTHON) doc/plots.py build/signoff/sarzo/spec doc doc/model_sweep.csv
+	python3 doc/characteristics.py build/signoff/sarzo/spec "$(RUN)" doc/characteristics.rst
 
 clean:
 	rm -rf build

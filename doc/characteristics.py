@@ -150,7 +150,7 @@ def table(spec_dir, run):
         found = values.get(name)
         if not found:
             cells = ["not measured in this run"] * 3
-            where = ""
+            where = origin = ""
         else:
             nums = [value for _, value in found]
             typical = [value for place, value in found if corner_of(place) == "tt"]
@@ -160,9 +160,10 @@ def table(spec_dir, run):
             where = ", ".join(corners)
             if len(found) > len(corners):
                 where += f" ({len(found)} cases)"
+            origin = source(spec_dir, bench)
         lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells]
         lines += [f"     - {limit(row)}", f"     - {row.get('unit', '') or ''}", f"     - {where}",
-                  f"     - {source(spec_dir, bench)}"]
+                  f"     - {origin}"]
     return "\n".join(line.rstrip() for line in lines) + "\n"
 
 

@@ -63,6 +63,17 @@ Ten Newton iterations for each bridge edge
    slow one, so the harness keeps the default limit. We have not found why a looser limit
    lets Icarus run ahead of a step that ngspice then takes back.
 
+Truncation tolerance cut by the bridges
+   With any XSPICE device in the circuit, ngspice cuts ``trtol`` from 7 to 1 for the whole
+   circuit ("Reducing trtol to 1 for xspice 'A' devices"); ``set xtrtol=7`` keeps the 7 that
+   every block bench without a bridge runs at. On ``measure_ref`` at tt (scratch runs of the
+   schematic with the extracted array, four runs sharing the machine) trtol 1 took 79,368 time
+   points, 541,914 iterations and 881 s, trtol 3 took 55,333, 461,421 and 737 s, and trtol 7
+   took 41,433, 398,413 and 635 s. Np read 139, 139 and 138, Nref 195 each, phase 524, 522 and
+   522, with no double ``fosc`` edge and no count lost between the analog ``fosc`` and Np. The
+   one count of Np is the counts' own step of 0.7% (pending ``osc_frequency``). The
+   whole-circuit decks now run at trtol 7.
+
 Double oscillator edges in the whole run
    The figure ``fosc_double_edges`` counts ``fosc`` edges less than 1 us apart anywhere in a
    whole run. It read 0 at tt, 1 at ss_cold and 9 at ff_hot, the closest 74 ns apart
@@ -160,6 +171,14 @@ Model against the whole circuit at ff_hot
    from the analog ``fosc``. At the whole-circuit run's 0.4 us steps the oscillator doubles
    edges and runs fast, as ``osc_char``'s coarse run shows, so the row waits on
    ``osc_double_edges``.
+
+Model bench stopped after its whole run
+   In the CI run of commit a253c41 the model bench stopped at every corner after its
+   whole-circuit run had finished, with ngspice refusing the expression that counts short
+   ``fosc`` half periods ("RHS ... invalid"). The bench appended that count after the end of
+   ``measure_run.inc``, whose last step, ``linearize``, leaves a new plot that holds none of the
+   run's vectors. The count now goes in before the supply-charge step, and a test runs it in
+   ngspice on a square wave with one planted glitch, after a ``linearize`` of its own.
 
 Sine generator
 --------------

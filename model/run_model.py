@@ -716,8 +716,7 @@ COUNT_WINDOWS = {"np": (4773, 5797), "nref": (5893, 6917)}
 
 
 def seconds(us):
-    """A time in microseconds as plain seconds, the one form that ngspice's let and meas both
-    read (a let expression refuses "4773u")."""
+    """A time in microseconds, written as plain seconds for ngspice's let and meas."""
     return f"{us * 1e-6:.9f}"
 
 
@@ -746,7 +745,11 @@ def whole_deck(env):
     body = bench_body("measure_ref.sp")
     if body.count(".endc") != 1:
         raise BenchError("measure_ref.sp must hold one .control section")
-    body = body.replace(".endc", short_edges() + "\n.endc")
+    # linearize leaves a new plot without the run's vectors, so the count goes before it
+    if body.count("\nlinearize ") != 1 or body.index("\nlinearize ") > body.index(".endc"):
+        raise BenchError("measure_ref.sp must linearize once, inside its .control section")
+    cut = body.rindex("\n\n", 0, body.index("\nlinearize "))
+    body = body[:cut] + "\n" + short_edges() + body[cut:]
     return deck("measure_ref: whole circuit on the reference load", body, env, True)
 
 

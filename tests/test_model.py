@@ -353,7 +353,8 @@ class Decks(unittest.TestCase):
         self.assertEqual(lines[1:3], [".include /h/header.spice", ".include /h/cells.spice"])
         self.assertEqual(text.count(".endc"), 1)
         self.assertLess(text.index('echo "np_short'), text.index('echo "nref_short'))
-        self.assertLess(text.index('echo "nref_short'), text.index(".endc"))
+        self.assertLess(text.index('echo "nref_short'), text.index("\nlinearize "))
+        self.assertLess(text.index("let qnet"), text.index("\nlinearize "))
         self.assertIn("td=0.005893000", text)
 
     def short_counts(self, glitch_us):
@@ -374,6 +375,8 @@ let npoints = length(time)
 let fedge = abs(fhigh[1,npoints-1] - fhigh[0,npoints-2])
 let tedge = time[1,npoints-1]
 {run_model.short_edges()}
+let qnet = integ(fosc)
+linearize qnet
 .endc
 .end
 """)

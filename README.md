@@ -201,7 +201,7 @@ on the pending list.
 | `make crossings` | each block's shortest bench at the five crossings, outside CI |
 | `bash flow/run.sh` | the sequencer through the stock OpenROAD flow in `build/flow`, printing its slack, route violations and supply current (the `flow` bench) |
 | `make model-sweep` | the real-number model over 5 to 40 kOhm and 0 to pi/2 at every corner, outside CI, into `doc/model_sweep.txt` and `doc/model_sweep.csv` |
-| `make plots` | the datasheet's plots from the last `make test` and the sweep's record, outside CI (needs matplotlib, `PLOT_PYTHON=...`) |
+| `make plots RUN="..."` | the datasheet's plots and its table of characteristics from the last `make test` and the sweep's record, RUN naming that run, outside CI (needs matplotlib, `PLOT_PYTHON=...`) |
 
 CI (`.ci/run`) installs what it needs and runs `make test`.
 
