@@ -11,6 +11,7 @@ comes from the bench that made it. A row that the run did not measure is printed
 
 import csv
 import glob
+import json
 import math
 import os
 import re
@@ -60,7 +61,7 @@ class TableError(Exception):
 
 
 def spec_rows():
-    """Every [[spec]] row of the configuration and its included files, by name."""
+    """Every [[spec]] row and [[goal]] of the configuration and its included files, by name."""
     rows = {}
     todo = [CONFIG]
     while todo:
@@ -71,7 +72,25 @@ def spec_rows():
             todo.append(os.path.join(ROOT, include))
         for row in data.get("spec", []):
             rows[row["name"]] = row
+        for goal in data.get("goal", []):
+            rows[goal["figure"]] = dict(goal, unit="uA")
     return rows
+
+
+def goal_figure(spec_dir, name):
+    """A goal's figure from the run's report, or None where the run made none."""
+    path = os.path.join(os.path.dirname(os.path.normpath(spec_dir)), "report.json")
+    if not os.path.isfile(path):
+        raise TableError(f"no report.json beside {spec_dir}")
+    with open(path) as handle:
+        try:
+            figures = json.load(handle)["figures"]
+        except (ValueError, KeyError):
+            raise TableError(f"{path}: no figures")
+    value = figures.get(name)
+    if value is not None and not isinstance(value, (int, float)):
+        raise TableError(f"{path}: {name} is not a number")
+    return value
 
 
 def read_values(spec_dir):
@@ -164,6 +183,12 @@ def table(spec_dir, run):
         lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells]
         lines += [f"     - {limit(row)}", f"     - {row.get('unit', '') or ''}", f"     - {where}",
                   f"     - {origin}"]
+    total = goal_figure(spec_dir, "supply_total_ua")
+    goal = rows["supply_total_ua"]
+    cells = ["", number(total), ""] if total is not None else ["", "not measured in this run", ""]
+    lines += ["   * - supply current in all, analog and sequencer"] + [f"     - {cell}" for cell in cells]
+    lines += [f"     - {limit(goal)}", "     - uA", "     - tt",
+              "     - schematic, array extracted, and routed netlist"]
     return "\n".join(line.rstrip() for line in lines) + "\n"
 
 

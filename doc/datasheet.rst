@@ -130,6 +130,19 @@ The corners simulated are tt (1.8 V, 27 C), ss_cold (slow transistors, 1.7 V, 0 
 resistors and capacitors) and ff_hot (fast transistors, 1.9 V, 70 C, low resistors and
 capacitors). Five further crossings of these ranges are recorded in the corners record.
 
+Electrical characteristics
+--------------------------
+
+Each figure is the least, the one at tt (the worst of several cases there) and the greatest
+over the corners tt, ss_cold and ff_hot, from one run of ``make test`` named in the table's
+caption. Source says whether a figure comes from the real-number model, from the schematic
+(every block as drawn in SPICE, with estimated wire loads), from the schematic with the unit
+array extracted from its layout, from the sequencer RTL or from its routed netlist. The rows
+and their limits are those of the sign-off configuration; the pending list names every figure
+still short of its limit.
+
+.. include:: characteristics.rst
+
 Curves
 ------
 

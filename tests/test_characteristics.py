@@ -16,9 +16,13 @@ os.makedirs(BUILD, exist_ok=True)
 HEAD = "row,where,value,unit,netlist\n"
 
 
-def spec_dir(values, decks):
-    """A run folder with values.csv and one run.sp a bench."""
-    folder = tempfile.mkdtemp(prefix="characteristics_", dir=BUILD)
+def spec_dir(values, decks, report='{"figures": {"supply_total_ua": 6.5}}'):
+    """A run folder with report.json, and its spec folder with values.csv and one run.sp a bench."""
+    top = tempfile.mkdtemp(prefix="characteristics_", dir=BUILD)
+    with open(os.path.join(top, "report.json"), "w") as handle:
+        handle.write(report)
+    folder = os.path.join(top, "spec")
+    os.makedirs(folder)
     with open(os.path.join(folder, "values.csv"), "w") as handle:
         handle.write(values)
     for bench, text in decks.items():
@@ -58,6 +62,15 @@ class Table(unittest.TestCase):
             cells = entry(characteristics.table(folder, "r"), HOLD)
             self.assertEqual(cells[:3], ["-0.300", "-0.300", "0.700"])
             self.assertEqual(cells[5:], ["tt, ff_hot (3 cases)", "schematic"])
+
+    def test_total_supply(self):
+        text = characteristics.table(spec_dir(HEAD, {}), "r")
+        self.assertEqual(entry(text, "supply current in all, analog and sequencer")[:4], ["", "6.50", "", "<= 12"])
+        text = characteristics.table(spec_dir(HEAD, {}, '{"figures": {}}'), "r")
+        self.assertEqual(entry(text, "supply current in all, analog and sequencer")[1], "not measured in this run")
+        for report in ("", '{"figures": {"supply_total_ua": "6.5"}}', '{"checks": {}}'):
+            with self.assertRaises(characteristics.TableError):
+                characteristics.table(spec_dir(HEAD, {}, report), "r")
 
     def test_row_not_run(self):
         text = characteristics.table(spec_dir(HEAD, {}), "r")
