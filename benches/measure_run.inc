@@ -42,10 +42,12 @@ let np_analog = mean(fedge*(tedge gt 4.773m)*(tedge lt 5.797m))*(npoints-1)
 echo "np_analog $&np_analog" >> readout.txt
 
 * fosc edges closer than 1 us, a quarter of the shortest half period at ff_hot, over the
-* whole run; a measure that finds fewer crossings than the points show leaves no gap
+* whole run, and the time of the edge that ends the shortest gap; a measure that finds fewer
+* crossings than the points show leaves no gap
 let nedges = mean(fedge)*(npoints-1)
 let fosc_double_edges = 0
 let fosc_min_gap = 1
+let fosc_min_gap_at = -1
 let tprev = -1
 let k = 1
 while k le nedges
@@ -62,6 +64,7 @@ while k le nedges
     end
     if gap lt fosc_min_gap
       let fosc_min_gap = gap
+      let fosc_min_gap_at = tk
     end
   end
   let tprev = tk
@@ -70,6 +73,7 @@ end
 echo "fosc_edges $&nedges" >> readout.txt
 echo "fosc_double_edges $&fosc_double_edges" >> readout.txt
 echo "fosc_min_gap $&fosc_min_gap" >> readout.txt
+echo "fosc_min_gap_at $&fosc_min_gap_at" >> readout.txt
 
 * supply less the current delivered into el, in the sine, its tail and the counting phases
 * The tail is the last quarter period of the sine, with the oscillator already on.

@@ -93,15 +93,18 @@ def figures(values, r_ohm, c_farad):
     out["np_edge_diff"] = out["np"] - round(values["np_analog"])
 
     # fosc edges closer than 1 us over the whole run, as the deck counted them
-    for name in ("fosc_edges", "fosc_double_edges", "fosc_min_gap"):
+    for name in ("fosc_edges", "fosc_double_edges", "fosc_min_gap", "fosc_min_gap_at"):
         if name not in values:
             raise ReadoutError(f"{name} is missing")
     if values["fosc_edges"] < MIN_FOSC_EDGES:
         raise ReadoutError(f"only {values['fosc_edges']:g} fosc edges, so the oscillator did not run")
     if values["fosc_min_gap"] <= 0:
         raise ReadoutError("a fosc crossing that the time points show was not found")
+    if values["fosc_min_gap_at"] <= 0:
+        raise ReadoutError("no time for the shortest fosc gap")
     out["fosc_double_edges"] = int(values["fosc_double_edges"])
     out["fosc_min_gap_us"] = values["fosc_min_gap"] * 1e6
+    out["fosc_min_gap_at_ms"] = values["fosc_min_gap_at"] * 1e3
 
     # clock edge on which done rose, counting the first at 1 us as clock 1
     # The deck writes 1 s when done never rose, which gives no figure.

@@ -20,11 +20,11 @@ CASES = os.path.join(ROOT, "tests", "cases")
 VDD = 1.8
 
 
-def encode(words, currents, vdd=VDD, tdone=6996.0004e-6, edges=(414, 0, 4.56e-6)):
+def encode(words, currents, vdd=VDD, tdone=6996.0004e-6, edges=(414, 0, 4.56e-6, 5.125e-3)):
     """Readout text for integer words and flags, each bit at 0 or vdd as the deck writes it."""
     lines = [f"vdd {vdd}", f"tdone {tdone}", f"np_analog {words['np'] - 1:.6g}"]
     lines += [f"{name} {value:g}" for name, value in
-              zip(("fosc_edges", "fosc_double_edges", "fosc_min_gap"), edges)]
+              zip(("fosc_edges", "fosc_double_edges", "fosc_min_gap", "fosc_min_gap_at"), edges)]
     for name, width in readout.WIDTHS.items():
         value = words[name] & ((1 << width) - 1)
         lines += [f"{name}{k} {vdd * ((value >> k) & 1)}" for k in range(width)]
@@ -122,18 +122,21 @@ class Readout(unittest.TestCase):
         out = self.figures(REF_WORDS)
         self.assertEqual(out["fosc_double_edges"], 0)
         self.assertAlmostEqual(out["fosc_min_gap_us"], 4.56, places=6)
+        self.assertAlmostEqual(out["fosc_min_gap_at_ms"], 5.125, places=6)
         doubled = readout.figures(readout.parse(encode(REF_WORDS, REF_CURRENTS,
-                                                       edges=(418, 2, 0.27e-6))), 10e3, 16.3e-9)
+                                                       edges=(418, 2, 0.27e-6, 6.2e-3))), 10e3, 16.3e-9)
         self.assertEqual(doubled["fosc_double_edges"], 2)
         self.assertAlmostEqual(doubled["fosc_min_gap_us"], 0.27, places=6)
+        self.assertAlmostEqual(doubled["fosc_min_gap_at_ms"], 6.2, places=6)
         # a crossing not found, an oscillator that never ran, or a count left out
-        for edges in ((414, 0, -1), (12, 0, 1)):
+        for edges in ((414, 0, -1, 5e-3), (12, 0, 1, 5e-3), (414, 0, 4.56e-6, -1)):
             with self.assertRaises(readout.ReadoutError):
                 readout.figures(readout.parse(encode(REF_WORDS, REF_CURRENTS, edges=edges)),
                                 10e3, 16.3e-9)
-        with self.assertRaises(readout.ReadoutError):
-            readout.figures(readout.parse(encode(REF_WORDS, REF_CURRENTS).replace(
-                "fosc_double_edges", "#")), 10e3, 16.3e-9)
+        for name in ("fosc_double_edges", "fosc_min_gap_at"):
+            with self.assertRaises(readout.ReadoutError):
+                readout.figures(readout.parse(encode(REF_WORDS, REF_CURRENTS).replace(
+                    name, "#")), 10e3, 16.3e-9)
 
     def test_done_clock(self):
         self.assertEqual(self.figures(REF_WORDS)["done_clock"], 6996)
