@@ -74,6 +74,18 @@ Truncation tolerance cut by the bridges
    one count of Np is the counts' own step of 0.7% (pending ``osc_frequency``). The
    whole-circuit decks now run at trtol 7.
 
+Clock edges into the bridge
+   Each clock edge moved the bridge's input by 1.8 V, which XSPICE lets through at 0.1 V a
+   Newton iteration. The bench clock now reaches its bridge through a 10:1 divider with the
+   threshold at the middle of the divided swing, so an edge takes one or two iterations,
+   while the clock node keeps its full swing. On ``measure_ref`` at tt it took 276,313
+   iterations against 398,413 (scratch runs of the schematic with the extracted array). In
+   the sign-off run of commit 7772546 (one run on the machine, eight cores) the whole runs
+   took 232,000 to 328,000 iterations and 593 to 759 s of CPU each, against 471,000 to 626,000
+   iterations and 845 to 1264 s in the CI run of commit a253c41; the spec check took 1184 s of
+   wall time against 2019 s. Nref read two counts fewer at tt (193 against 195) for the same
+   oscillator, which is how far the counts move with the time points alone.
+
 Double oscillator edges in the whole run
    The figure ``fosc_double_edges`` counts ``fosc`` edges less than 1 us apart anywhere in a
    whole run. It read 0 at tt, 1 at ss_cold and 9 at ff_hot, the closest 74 ns apart
@@ -410,6 +422,18 @@ False edge from the output chain
    way over corners and gave ``duty_pct`` of 47.9, 49.5 and 45.9. With the present circuit,
    27 extra coarse runs (step limits of 0.25 to 0.7 us, reset resistor and phase capacitor 10%
    off) gave no double edge. ``cb`` is 7% smaller than ``ca`` for 50% duty.
+
+Runt pulse as the oscillator stops
+   With the whole runs at trtol 7, ``fosc`` gave two edges 8 ns apart on 6 kOhm and 0.39 us
+   apart on the reference load at ss_cold, both at 6.982 ms, as ``osc_en`` fell after the Nref
+   window (sign-off run of commit 7772546, schematic with the extracted array; the time is the
+   readout's ``fosc_min_gap_at``). No counter was open, but the output is not clean. As the
+   converter's currents and the threshold collapse, the phase node moves before the off
+   switch holds it, and the output inverter passed that on. The output stage is now a NOR of
+   the phase node and ``onb``: a pfet in series with the pull-up and an nfet to ground hold
+   ``fosc`` low while the oscillator is off. Both runs then read no double edge and a shortest
+   gap of 4.5 and 4.4 us, and ``osc_char`` moved by less than 0.8 ns of delay and 0.1% of ratio
+   (scratch runs of the schematic with the extracted array).
 
 Open: coarse time points
    ``coarse_points`` reads 4546, 3877 and 5360 at tt, ss_cold and ff_hot, against 2917, 3528 and

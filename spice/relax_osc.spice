@@ -74,8 +74,13 @@ xoff phase on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 * fosc is the first inverter on the phase node. A further full-swing stage
 * stores a ringing current at the rails, and a long step that ends with it
 * half switched releases that current as a false edge (two at ss_cold).
-xs1 fosc phase vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ long, little crowbar
+* While off, fosc is held low by onb, so the phase node's settling as the
+* biases fall cannot reach the output as a runt pulse (one at ss_cold at the
+* end of a whole run, as on fell).
+xs0 fs1 onb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.26 ps=3.26 nf=1 $ four times xs1's W/L, little loss of drive
+xs1 fosc phase fs1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ long, little crowbar
 xs2 fosc phase vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ long, little crowbar
+xs5 fosc onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ holds fosc low while off
 xs3 pa fosc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ l=0.5 against off leakage
 xs4 pa fosc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum width
 
