@@ -2,11 +2,11 @@
 * The time step is capped at 0.4 us for the clock's sake (see core_harness.inc).
 
 * With any XSPICE device in a circuit ngspice cuts the truncation-error tolerance trtol from
-* 7 to 1 for the whole circuit. xtrtol puts back the 7 under which every block bench without
-* a bridge runs (osc_char's coarse runs among them): half the time points and 28% less CPU at
-* tt, with the same counts within one and no double fosc edge (see the design notes).
+* 7 to 1 for the whole circuit. xtrtol=3 takes 30% fewer time points and 18% fewer Newton
+* iterations than 1 at tt and gives the same Np and Nref; at 7, Np read 1.4% low (see the
+* design notes).
 .control
-set xtrtol=7
+set xtrtol=3
 save v(vdd) v(el) v(comp) v(fosc) v(done) i(vsup) i(vel)
 save v(zratio0) v(zratio1) v(zratio2) v(zratio3) v(zratio4) v(zratio5) v(zratio6) v(zratio7) v(zratio8) v(zratio9) v(zratio10) v(zratio11) v(zratio12)
 save v(phase0) v(phase1) v(phase2) v(phase3) v(phase4) v(phase5) v(phase6) v(phase7) v(phase8) v(phase9) v(phase10) v(phase11) v(np0)

@@ -72,7 +72,17 @@ Truncation tolerance cut by the bridges
    took 41,433, 398,413 and 635 s. Np read 139, 139 and 138, Nref 195 each, phase 524, 522 and
    522, with no double ``fosc`` edge and no count lost between the analog ``fosc`` and Np. The
    one count of Np is the counts' own step of 0.7% (pending ``osc_frequency``). The
-   whole-circuit decks now run at trtol 7.
+   whole-circuit decks then ran at trtol 7.
+
+Counts low at trtol 7
+   With the clock divider and the oscillator's new output stage, the CI check of commit
+   c8aabc8 read ``model_zmag`` = +2.24% at tt (limit 2%): the model counted Np 140 and Nref
+   196, the whole circuit 137 and 196. Three scratch runs of ``measure_ref`` at tt (schematic
+   with the extracted array, three runs sharing the machine) held the peak at the same
+   70.85 mV above ``vmid`` over the Np window at trtol 1, 3 and 7, and counted Np 139, 139 and
+   137 and Nref 195, 195 and 196, in 416,435, 343,415 and 273,496 iterations (629, 522 and
+   419 s). So the error is in the oscillator's edges at the looser tolerance, not in the held
+   peak; we have not looked at which edges move. The whole-circuit decks now run at trtol 3.
 
 Clock edges into the bridge
    Each clock edge moved the bridge's input by 1.8 V, which XSPICE lets through at 0.1 V a

@@ -196,7 +196,7 @@ on the pending list.
 |---|---|
 | `make` | compiles the sequencer for d_cosim |
 | `make layout` | draws the unit array into `build/layout/sine_array.gds` |
-| `make measure` | the whole circuit at typical on the reference load, printing |Z| and phase |
+| `make measure` | the whole circuit at typical on the reference load, printing \|Z\| and phase |
 | `make test` | builds, runs `signoff run` on each configuration in `signoff/`, then the project's own tests (`tests/run`) |
 | `make crossings` | each block's shortest bench at the five crossings, outside CI |
 | `bash flow/run.sh` | the sequencer through the stock OpenROAD flow in `build/flow`, printing its slack, route violations and supply current (the `flow` bench) |
