@@ -2,7 +2,7 @@
 * The time step is capped at 0.4 us for the clock's sake (see core_harness.inc).
 
 * With any XSPICE device in a circuit ngspice cuts the truncation-error tolerance trtol from
-* 7 to 1 for the whole circuit. xtrtol=3 takes 30% fewer time points and 18% fewer Newton
+* 7 to 1 for the whole circuit. xtrtol=3 takes 30% fewer time points and 15% fewer Newton
 * iterations than 1 at tt and gives the same Np and Nref; at 7, Np read 1.4% low (see the
 * design notes).
 .control

@@ -94,7 +94,13 @@ Clock edges into the bridge
    took 232,000 to 328,000 iterations and 593 to 759 s of CPU each, against 471,000 to 626,000
    iterations and 845 to 1264 s in the CI run of commit a253c41; the spec check took 1184 s of
    wall time against 2019 s. Nref read two counts fewer at tt (193 against 195) for the same
-   oscillator, which is how far the counts move with the time points alone.
+   oscillator, which is how far the counts move with the time points alone. With trtol 3 as
+   well, the CI check of commit 3638052 stopped ``measure_ref`` at ss_cold, and the model
+   bench's own run of the same deck, at 4.598015 ms, 15 ns after a clock edge, with a time
+   reversal in the Icarus shim, the failure that the looser ``convabsstep`` gave. An edge
+   that reaches the bridge within one iteration lets Icarus take it before ngspice has
+   accepted the time point. The divider is taken out again, and the clock's bridge keeps the
+   full swing.
 
 Double oscillator edges in the whole run
    The figure ``fosc_double_edges`` counts ``fosc`` edges less than 1 us apart anywhere in a
