@@ -36,107 +36,98 @@ steps through 10 uA x sin((k + 1/2) pi/16). A SystemVerilog sequencer runs one m
 
 ## Results
 
-Every figure below comes from the CI run of `make test` on a clean clone of commit e934688, which
+Every figure below comes from the CI run of `make test` on a clean clone of commit b2451ee, which
 ran `signoff run` on `signoff/sarzo.toml` and `signoff/sine_array.toml`. The unit array
 `sine_array` is simulated as extracted from its layout in every bench, and every other block as
 its schematic with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V,
 0 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 70 C, low resistors and
 capacitors). The whole-circuit runs simulate every analog block as transistors, with the
 sequencer RTL in Icarus through ngspice's d_cosim, for one complete measurement of 7.05 ms.
+The datasheet (`doc/datasheet.rst`) holds the full table of electrical characteristics from
+the same run, with its plots.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Magnitude error, reference load (10 kOhm parallel 16.3 nF) | within 8% | -0.42% | -0.00% | -3.32% | `measure_ref` |
-| Phase error, reference load (pi rad) | within 0.02 | +0.0049 | +0.0049 | +0.0058 | `measure_ref` |
+| Magnitude error, reference load (10 kOhm parallel 16.3 nF) | within 8% | +1.24% | +0.96% | +0.55% | `measure_ref` |
+| Phase error, reference load (pi rad) | within 0.02 | +0.0049 | +0.0049 | +0.0053 | `measure_ref` |
 | Supply current less the delivered current, worst phase (the sine's tail) | at most 12 uA | 4.70 uA | | | `measure_ref` |
+| The same with the sequencer's current from its routed netlist | at most 12 uA | 6.44 uA | | | goal |
+| Magnitude error, 6 kOhm alone | within 8% | +0.75% | +1.73% | +0.26% | `measure_6k` |
 | Phase error, 6 kOhm alone (pi rad) | within 0.02 | +0.0010 | +0.0010 | +0.0010 | `measure_6k` |
-| Magnitude error, 6 kOhm alone | within 8% | +0.42% | -1.53% | -3.32% | `measure_6k` |
 | Clock edge on which `done` rises (Icarus gives 6996) | exactly 6996 | 6996 | 6996 | 6996 | both |
 | Np less the `fosc` edges seen on the analog side | within 3 | 0 | 0 | 0 | `measure_ref` |
-| Largest step error into -0.4 V and +0.4 V (% of peak), array extracted | at most 2 | 0.67 | 0.61 | 0.71 | `sine_steps` |
+| `fosc` edges less than 1 us apart over the whole run, reference load and 6 kOhm | none | 0, 0 | 0, 0 | 0, 0 | both |
+| Model \|Z\| against the transistors, reference load | within 2% | -0.27% | +0.00% | +0.14% | `model` |
+| Model sweep points outside 8% or 0.02 pi rad, of 56 (stretch) | none | 0 | 0 | 0 | `model` |
+| Largest step error into -0.4 V and +0.4 V (% of peak) | at most 2 | 0.61, 0.67 | 0.56, 0.61 | 0.64, 0.71 | `sine_steps` |
 | Sigma over mean of the peak-to-input ratio, 30 seeds, source | below 1% | 0.55% | | | `sine_match` |
 | The same, sink | below 1% | 0.91% | | | `sine_match` |
-| Held-peak error over its allowance, worst of 50 to 400 mV | within 1 | +0.25 | +0.37 | +0.13 | `peak_hold` |
+| Held-peak error over its allowance, worst of 50 to 400 mV | within 1 | +0.26 | +0.37 | +0.13 | `peak_hold` |
 | Phase margin, peak detector (deg) | at least 45 | 73.2 | 74.0 | 72.1 | `loop_peak` |
 | Phase margin, V-to-I converter (deg) | at least 45 | 57.8 | 54.9 | 61.4 | `loop_v2i` |
-| Start-up, enable to settled bias and a running oscillator | at most 100 us | 80.5 us | 87.6 us | 71.7 us | `startup` |
-| Oscillator delay that does not scale with the input | within 15 ns | +2.0 ns | -2.2 ns | -5.5 ns | `osc_char` |
-| Ratio error f(50 mV)/f(100 mV) | within 2% | +0.56% | +0.56% | +1.08% | `osc_char` |
-| Ratio error f(400 mV)/f(100 mV) | within 2% | -0.12% | +0.10% | +0.42% | `osc_char` |
-| Electrode current 20 us after the clock stops at the crest | below 10 nA | 0.12 nA | 0.07 nA | 0.04 nA | `clock_stop` |
-| Guard trip after the last guard clock edge, stuck low and high | 9 to 16 us | 11.9 to 12.0 us | 11.7 to 11.8 us | 12.2 to 12.3 us | `guard_trip` |
-| What the sine leaves on 8.15 nF as the return switch closes | within 4 mV | -0.10 mV | -0.39 mV | -0.09 mV | `sine_charge` |
-| Left on 8.15 nF after the return switch opens, no mismatch | within 2 mV | -0.002 mV | -0.001 mV | -0.002 mV | `sine_charge` |
-| The same, every one of 30 mismatch seeds | within 2 mV | -0.019 to +0.018 mV | | | `sine_charge` |
-| Open return switch leakage, reset time from 20 to 0.2 mV | 100 pA, 1000 us | 0.9 pA, 73 us | 0.9 pA, 146 us | 2.0 pA, 52 us | `el_switch` |
-| Power-down current at 70 C (stretch) | at most 100 nA | 3.6 nA | 0.8 nA | 24 nA | `powerdown` |
-
-The magnitude error at ff_hot moved from +0.27% (reference load) and +0.59% (6 kOhm) in the
-previous CI run to -3.3% on both loads. The counts are half as large as before (Np 188 and Nref
-275 at ff_hot), which accounts for up to 0.9%, and `osc_char` reads a ratio error of only
-+0.58% at 70.7 mV there with fine time steps. The rest is not yet explained. We suspect the
-oscillator at the whole run's coarse time steps, which `osc_char` does not check for this
-oscillator yet (pending `osc_double_edges`).
+| Start-up, enable to settled bias and a running oscillator (us) | at most 100 | 80.2 | 87.9 | 71.3 | `startup` |
+| Oscillator delay that does not scale with the input (ns) | within 15 | +0.1 | +4.1 | -0.0 | `osc_char` |
+| Ratio error f(50 mV)/f(100 mV) | within 2% | +0.61% | +0.72% | +0.58% | `osc_char` |
+| Ratio error f(400 mV)/f(100 mV) | within 2% | -0.01% | -0.18% | +0.00% | `osc_char` |
+| Electrode current 20 us after the clock stops at the crest (nA) | below 10 | 0.11 | 0.06 | 0.01 | `clock_stop` |
+| Guard trip after the last guard clock edge, stuck low and high (us) | 9 to 16 | 11.9 to 12.0 | 11.7 to 11.8 | 12.2 to 12.3 | `guard_trip` |
+| What the sine leaves on 8.15 nF as the return switch closes (mV) | within 4 | -0.10 | -0.39 | -0.09 | `sine_charge` |
+| Left on 8.15 nF after the return switch opens, no mismatch (mV) | within 2 | -0.002 | -0.001 | -0.002 | `sine_charge` |
+| The same, every one of 30 mismatch seeds (mV) | within 2 | -0.019 to +0.018 | | | `sine_charge` |
+| Open return switch leakage (pA) | at most 100 | 0.9 | 0.9 | 2.0 | `el_switch` |
+| Power-down current at 70 C (nA, stretch) | at most 100 | 3.6 | 0.8 | 24.0 | `powerdown` |
 
 The supply current and the mismatch rows are specified at tt alone. The 6 kOhm magnitude,
-done clock, Np edge, clock-stop, electrode, return switch, guard and oscillator rows are the
-project's own, and power-down is a stretch row. The full table is left in
+done clock, Np edge, double-edge, clock-stop, electrode, return switch, guard and oscillator
+rows are the project's own, and power-down is a stretch row. The full table is left in
 `build/signoff/sarzo/spec/table.md` by `make test`. What is not met or not built yet is listed,
-with its figure and reason, in `signoff/pending`. The corners record (Corners and crossings) holds the blocks' figures at
-five crossings of the supply, temperature and process ranges that the three corners do not
-reach.
+with its figure and reason, in `signoff/pending`. The corners record (Corners and crossings)
+holds the blocks' figures at five crossings of the supply, temperature and process ranges
+that the three corners do not reach.
+
+The counts are small: Np is about 139 and Nref about 194 at tt, so one count moves
+\|Z\| by about 0.7% (pending `osc_frequency`).
 
 ### Run time of the whole circuit
 
-CPU seconds and counts of each whole-circuit run in the same CI run (ngspice's rusage, eight
-runs sharing eight cores):
+CPU seconds and Newton iterations of each whole-circuit run in the same CI run (ngspice's
+rusage, with the runs of the spec check sharing eight cores):
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| `measure_ref`, CPU | 931 s | 825 s | 985 s |
-| `measure_ref`, time points / Newton iterations | 69,805 / 448,917 | 61,468 / 397,366 | 77,113 / 518,270 |
-| `measure_6k`, CPU | 851 s | 795 s | 998 s |
-| `measure_6k`, time points / Newton iterations | 67,526 / 437,092 | 60,701 / 391,642 | 75,255 / 498,646 |
+| `measure_ref`, CPU | 1163 s | 1044 s | 1409 s |
+| `measure_ref`, time points / Newton iterations | 55,078 / 454,278 | 49,911 / 400,570 | 62,748 / 533,234 |
+| `measure_6k`, CPU | 1068 s | 1002 s | 1370 s |
+| `measure_6k`, time points / Newton iterations | 54,303 / 444,949 | 49,260 / 390,779 | 60,504 / 509,978 |
 
-The six runs took 90 CPU minutes together, and the spec check of `signoff/sarzo.toml` 1143 s of
-wall time. The first cut took 47 to 49 minutes of CPU at tt for the same job.
-
-A whole-circuit run must finish within 10 minutes of one core, and it does not yet (pending
-`whole_run_time`). Most of the time goes into Newton iterations, about six a time point, at
-about 1.3 ms an iteration over some 680 BSIM4 devices. The counts of time points and
-iterations do not depend on the machine, so they are the figures to compare between runs.
+The spec check of `signoff/sarzo.toml` took 2136 s of wall time, and `.ci/run` 41.6 minutes of wall
+time and 269 CPU minutes in all (eight cores; the runs of the spec check share them, so each takes more CPU than alone). The first cut took 47 to 49 minutes of CPU at
+tt for one run. At tt a run now takes 454,278 iterations, against 541,914 in the CI run of
+commit a253c41, from trtol 3 instead of the 1 that XSPICE imposes. A whole-circuit run must
+finish within 10 minutes of one core; no run of the shared spec check does, and
+`make test` exceeds 150 core-minutes (pending `whole_run_time`). The counts of time points and iterations
+do not depend on the machine, so they are the figures to compare between runs.
 
 ### Real-number model
 
-The `model` bench is newer than the CI run above, and `doc/model.rst` describes it. It measures
-the blocks in short decks at its corner, runs the real-number model with those parameters on
-the reference load and on the sweep, and runs the whole circuit on the same load in the same
-command. The figures below come from `signoff sim signoff/sarzo.toml model` on commit e9611a9,
-one corner at a time. Model figures come from the model with parameters from the schematic
-block decks (unit array extracted), and transistor figures from that command's whole-circuit
-run (schematic, unit array extracted).
+`doc/model.rst` describes the model. The `model` bench measures the blocks in short decks at
+its corner, runs the real-number model with those parameters on the reference load and on the
+sweep, and runs the whole circuit on the same load in the same command. Model figures come from
+the model with parameters from the schematic block decks (unit array extracted), and transistor
+figures from that command's whole-circuit run (schematic, unit array extracted), in the same CI
+run.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Model \|Z\| against the transistors (`zmag_diff_pct`) | within 2% | +1.66% | +0.69% | +4.14% |
-| Model \|Z\| error, reference load | | +1.24% | +0.69% | +0.69% |
-| Model phase error, reference load (pi rad) | | +0.0029 | +0.0029 | +0.0029 |
-| Transistor \|Z\| error, reference load | | -0.42% | -0.00% | -3.32% |
-| Transistor phase error, reference load (pi rad) | | +0.0049 | +0.0049 | +0.0058 |
-| Np and Nref, model | | 144, 201 | 114, 160 | 186, 261 |
-| Np and Nref, transistors | | 143, 203 | 116, 164 | 188, 275 |
-| `fosc` half periods under a quarter of the mean, Np and Nref windows, transistors | | 0, 0 | 0, 2 | 2, 6 |
-| Sweep points outside 8% or 0.02 pi rad, of 56 (stretch) | 0 | 0 | 0 | 0 |
-| CPU of the command, and of its whole-circuit run | | 752 s, 651 s | 710 s, 611 s | 961 s, 855 s |
+| Model \|Z\| against the transistors (`zmag_diff_pct`) | within 2% | -0.27% | +0.00% | +0.14% |
+| Model \|Z\| error, reference load | | +0.96% | +0.96% | +0.69% |
+| Transistor \|Z\| error, reference load | | +1.24% | +0.96% | +0.55% |
+| Np and Nref, model | | 140, 196 | 110, 154 | 183, 257 |
+| Np and Nref, transistors | | 139, 194 | 110, 154 | 182, 256 |
+| CPU of the command, and of its whole-circuit run | | 1255 s, 1108 s | 1109 s, 970 s | 1203 s, 1071 s |
 
-At ff_hot the model reads 4.14% above the transistors and misses the row. The two agree on
-Np within 1.1% (186 against 188), but the whole circuit counts 275 edges on `vref` where the
-model, with the oscillator deck's 10 ns steps, counts 261, and six of its half periods in that
-window are shorter than a quarter of the mean. At the whole-circuit run's steps (KLU,
-trapezoidal, at most 0.4 us) the oscillator doubles edges and runs fast (pending
-`osc_double_edges`), which also accounts for most of the transistors' -3.3% at ff_hot, so this
-row waits on that item. `make model-sweep` keeps the sweep's record in `doc/model_sweep.txt`,
-and every point in `doc/model_sweep.csv`.
+`make model-sweep` keeps the sweep's record at every corner in `doc/model_sweep.txt`, and every
+point in `doc/model_sweep.csv`.
 
 ### Layout
 
