@@ -6,7 +6,8 @@ magnitude and phase. It drives a 10 uA stepped sine current into the electrode, 
 voltage peak, converts it to an oscillator count, and times the voltage zero crossings
 against the current crossings. The sine comes from a 1 uA input current copied by an array of
 matched nfet units and steered in thermometer order, so it needs no ROM or DAC. One
-measurement takes 6996 clocks of 1 MHz and draws less than 5 uA from the analog supply.
+measurement takes 6996 clocks of 1 MHz and draws less than 5 uA from the analog supply
+(4.70 uA at tt in the CI run of commit b2451ee, schematic with the extracted array).
 
 Block diagram
 -------------
