@@ -15,9 +15,21 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: build/rtl/sarzo_seq.vvp
 
 # RTL with the kit's functional model of its clock gates, for d_cosim
-build/rtl/sarzo_seq.vvp: rtl/sarzo_seq.sv rtl/sarzo_seq.f
+# The image is compiled at 1 ns precision, because ngspice's Icarus shim voids a run when
+# ngspice steps back by more than one tick of the Verilog precision, and it steps back by up
+# to about 1 ns after a clock edge. The kit's cell models declare 1 ps, so they are copied
+# under build/ with the precision rewritten. The check reads the built image.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+COSIM_PRECISION := -9
+
+build/rtl/sarzo_seq.vvp: rtl/sarzo_seq.sv rtl/sarzo_seq_cosim.f build/rtl/kit/primitives.v build/rtl/kit/sky130_fd_sc_hd.v
 	mkdir -p build/rtl
-	$(IVERILOG) -g2012 -s sarzo_seq -o $@ -c rtl/sarzo_seq.f
+	$(IVERILOG) -g2012 -s sarzo_seq -o $@ -c rtl/sarzo_seq_cosim.f
+	python3 rtl/precision.py $@ $(COSIM_PRECISION) || { rm -f $@; exit 1; }
+
+build/rtl/kit/%.v: $(KIT_VERILOG)/%.v
+	mkdir -p build/rtl/kit
+	sed 's#^`timescale 1ns / 1ps\s*$$#`timescale 1ns / 1ns#' $< > $@
 
 # drawn unit array
 layout: build/layout/sine_array.gds

@@ -3,7 +3,8 @@
 
 * XSPICE limits a code model's analog input to 0.1 V a Newton iteration (convabsstep), so
 * every clock or fosc edge into a bridge costs about ten iterations of the whole circuit.
-* Lifting the limit stopped runs with a time reversal in the Icarus shim, so it stays.
+* Lifting the limit stopped runs with a time reversal in the Icarus shim, so it stays, and
+* the clock's bridge reads a tenth of the clock instead (below).
 .options klu
 
 * supplies and references
@@ -26,6 +27,14 @@ rstim iin 0 1g
 * ahead of a rejected analog time step ("time reversal").
 bclks clks 0 v={(time > 0.75u && time < (nclk + 0.75)*1u) ? vdd/2*(1 + tanh(8*sin(2*pi*1e6*(time - 1u)))) : 0}
 rclk clks clk_a 1k
+* The clock reaches the sequencer's bridge through a 10:1 divider, so that each of its 16,000
+* edges moves the bridge's input by 0.16 V and costs one or two Newton iterations instead of
+* ten. The divider has no capacitance, and the bridge's threshold sits at the middle of the
+* divided swing, so the clock crosses it at the same instants as the undivided one would.
+* An edge that reaches Icarus within one iteration can come before ngspice accepts its time
+* point, which needs the 1 ns precision of the sequencer's image (see the Makefile).
+rclkt clk_a clk_s 9k
+rclkb clk_s 0 1k
 vrsts rsts 0 pwl(0 0 2.2u 0 2.202u {vdd})
 rrst rsts rst_a 1k
 vstarts starts 0 pwl(0 0 4.2u 0 4.202u {vdd} 5.2u {vdd} 5.202u 0)
@@ -40,7 +49,9 @@ rstart starts start_a 1k
 * iterations over the first 1.2 ms at tt.
 .model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=20n t_fall=20n)
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sarzo_seq.vvp"]
-aclk [clk_a rst_a start_a comp_buf fosc_buf] [clk_d rst_d start_d comp_d fosc_d] tologic
+.model clklogic adc_bridge(in_low={vdd/22} in_high={vdd/22})
+aclk [clk_s] [clk_d] clklogic
+ain [rst_a start_a comp_buf fosc_buf] [rst_d start_d comp_d fosc_d] tologic
 
 aseq [clk_d rst_d start_d comp_d fosc_d] [en_d therm7_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d therm0_d sign_d el_rst_d pk_rst_d pk_trk_d sel_ref_d osc_en_d gclk_d zratio12_d zratio11_d zratio10_d zratio9_d zratio8_d zratio7_d zratio6_d zratio5_d zratio4_d zratio3_d zratio2_d zratio1_d zratio0_d phase11_d phase10_d phase9_d phase8_d phase7_d phase6_d phase5_d phase4_d phase3_d phase2_d phase1_d phase0_d np12_d np11_d np10_d np9_d np8_d np7_d np6_d np5_d np4_d np3_d np2_d np1_d np0_d nref12_d nref11_d nref10_d nref9_d nref8_d nref7_d nref6_d nref5_d nref4_d nref3_d nref2_d nref1_d nref0_d done_d busy_d ovr_d nozc_d] sequencer
 

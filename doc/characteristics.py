@@ -54,6 +54,7 @@ ROWS = [
 ]
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+MODEL_AGAINST_TRANSISTORS = ("zmag_diff_pct", "phase_diff_pirad")
 
 
 class TableError(Exception):
@@ -117,20 +118,26 @@ def corner_of(where):
     return corner
 
 
-def source(spec_dir, bench):
-    if bench in ("model", "model_char"):
-        return "model" if bench == "model_char" else "model and schematic, array extracted"
+def source(spec_dir, figure):
+    bench, name = figure.split(".", 1)
+    if bench == "model_char":
+        return "model"
     if bench == "logic":
         return "RTL"
     if bench == "flow":
         return "routed netlist"
+    # measure_ref runs its whole-circuit deck in a folder of its own
     decks = glob.glob(os.path.join(spec_dir, bench, "*", "run.sp"))
+    decks += glob.glob(os.path.join(spec_dir, bench, "*", "whole", "run.sp"))
     if not decks:
         raise TableError(f"no deck of bench {bench} under {spec_dir}")
-    with open(decks[0]) as handle:
+    with open(sorted(decks)[0]) as handle:
         text = handle.read()
     drawn = re.search(r"^x\S*\s.*\s(sine_array|sine_gen|sarzo_core)\s*$", text, re.M | re.I)
-    return "schematic, array extracted" if drawn else "schematic"
+    origin = "schematic, array extracted" if drawn else "schematic"
+    if name.startswith("model_") or name in MODEL_AGAINST_TRANSISTORS:
+        return "model against " + origin
+    return origin
 
 
 def number(value):
@@ -165,7 +172,6 @@ def table(spec_dir, run):
         if name not in rows:
             raise TableError(f"no [[spec]] row {name} in the configuration")
         row = rows[name]
-        bench = row["figure"].split(".")[0]
         found = values.get(name)
         if not found:
             cells = ["not measured in this run"] * 3
@@ -179,7 +185,7 @@ def table(spec_dir, run):
             where = ", ".join(corners)
             if len(found) > len(corners):
                 where += f" ({len(found)} cases)"
-            origin = source(spec_dir, bench)
+            origin = source(spec_dir, row["figure"])
         lines += [f"   * - {label}"] + [f"     - {cell}" for cell in cells]
         lines += [f"     - {limit(row)}", f"     - {row.get('unit', '') or ''}", f"     - {where}",
                   f"     - {origin}"]

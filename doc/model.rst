@@ -4,8 +4,8 @@ Real-number model
 The model stands in for ``sarzo_core`` around the same sequencer RTL in Icarus. It keeps only
 the figures that decide |Z| and phase: the step levels and handover of the source, the
 electrode, the peak detector's offset and droop, the comparator's trip points and delay, and
-the frequency law of converter and oscillator. The ``model`` bench measures those figures on
-the schematic (unit array extracted) at the corner it runs at, writes them into a parameter
+the frequency law of converter and oscillator. The ``measure_ref`` and ``model_char`` benches
+measure those figures on the schematic (unit array extracted) at the corner they run at, writes them into a parameter
 file and runs the model with it, so one model serves every corner. A measurement takes about
 0.6 s of CPU in Icarus, against 14 minutes for the whole circuit on transistors, which is what
 makes the sweep over 5 to 40 kOhm and 0 to pi/2 practical.
@@ -220,15 +220,19 @@ set between measurements with ``discharge`` high. An open or shorted electrode i
 ``gclk``, so the source turns off 12 us later. Reset in mid-measurement and start while busy
 need nothing of the model, because it follows the sequencer's controls.
 
-Model bench
------------
+Benches
+-------
 
-``model/run_model.py`` is the command of the ``model`` bench. It starts the whole circuit on the
-reference load in the background (``measure_ref.sp`` built from the header and netlist that
-signoff gives, with ``sine_gen`` and ``sarzo_core`` added), runs the four block decks, fits the
-parameters and runs the model on the reference load and the 56 points of the sweep in one
-Icarus run. A failed simulation, a figure that is missing or not a number, or a fit out of
-range stops it with a non-zero exit before any figure is printed.
+``model/run_model.py`` is the command of two benches. As ``measure_ref`` it starts the whole
+circuit on the reference load in the background (``measure_ref.sp`` built from the header and
+netlist that signoff gives, with ``sine_gen`` and ``sarzo_core`` added), runs the four block
+decks, fits the parameters and runs the model on the same load. One transistor run a corner
+thus serves both the whole-circuit rows and the model's agreement. As ``model_char``
+(``--sweep-only``) it runs the block decks and the model on the reference load and the 56
+points of the sweep in one Icarus run, without the whole circuit, so that a planted fault in a
+block moves a model figure in a few minutes. A failed simulation, a figure that is missing or
+not a number, or a fit out of range stops it with a non-zero exit before any figure is
+printed.
 
 .. list-table::
    :header-rows: 1
@@ -236,20 +240,23 @@ range stops it with a non-zero exit before any figure is printed.
 
    * - Figure
      - Meaning
+   * - ``zmag_err_pct``, ``phase_err_pirad``, ``supply_ua`` and the rest of the readout
+     - the whole circuit's figures, printed first (``measure_ref`` only)
    * - ``zmag_diff_pct``
-     - model |Z| against the transistors', from the two ``zratio`` words (row ``model_zmag``)
+     - model |Z| against the transistors', from the two ``zratio`` words (``measure_ref``,
+       row ``model_zmag``)
    * - ``model_zmag_err_pct``, ``model_phase_err_pirad``
-     - the model's errors on the reference load
-   * - ``transistor_zmag_err_pct``, ``transistor_phase_err_pirad``
-     - the whole circuit's errors in the same command
+     - the model's errors on the reference load (row ``model_char_zmag`` from ``model_char``)
    * - ``sweep_misses``
-     - sweep points outside 8% or 0.02 pi rad, or with no valid result (row ``model_sweep_misses``)
+     - sweep points outside 8% or 0.02 pi rad, or with no valid result (``model_char``, row
+       ``model_sweep_misses``)
    * - ``cpu_s``, ``whole_cpu_s``
      - CPU seconds of the command's simulations, and of the whole-circuit run alone
 
 The parameters are printed too, with ``peak_ref_error_mv`` (the detector's held error on the
 reference load, which sets ``peak_track_us``), and each sweep miss is listed in the log as a ``sweep miss:``
-line with its figures. The run folder keeps ``model_params.txt`` and ``sweep.csv``.
+line with its figures. The run folder keeps ``model_params.txt``, ``sweep.csv`` and, under
+``whole/``, the whole-circuit deck, its log and readout.
 
 Sweep
 -----

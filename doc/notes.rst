@@ -99,8 +99,34 @@ Clock edges into the bridge
    bench's own run of the same deck, at 4.598015 ms, 15 ns after a clock edge, with a time
    reversal in the Icarus shim, the failure that the looser ``convabsstep`` gave. An edge
    that reaches the bridge within one iteration lets Icarus take it before ngspice has
-   accepted the time point. The divider is taken out again, and the clock's bridge keeps the
-   full swing.
+   accepted the time point. The divider was taken out again, until the sequencer's image was
+   compiled at 1 ns (below).
+
+Time reversals at picosecond precision
+   Whole runs of ``measure_ref`` on a load of about 34 kOhm at low lag, inside the 5 to
+   40 kOhm range, were voided at tt and at ss_cold on commit 7828be1, each by one line
+   "time reversal" from the Icarus shim (58 ps back at 4.55 ms at tt). Over five mismatch
+   seeds on about 1 MOhm in parallel with 4.2 nF, four runs at tt were voided by steps back
+   of 163 to 961 ps, each within 6 ns after a clock edge. The shim complains when ngspice
+   retreats by more than one tick of the Verilog precision, and the kit's cell models set
+   that tick to 1 ps. The sequencer's d_cosim image is now compiled at 1 ns: the RTL declares
+   ``1ns / 1ns``, and ``make`` copies the kit's functional models under ``build/rtl/kit`` with
+   the precision rewritten and checks the precision that the built image declares. The
+   logic bench, the reset test and the flow keep the kit's models as they are. At 1 ns the
+   voided runs went through with the counts that their own readouts had given (scratch runs
+   of the schematic with the extracted array). An image with every ``timescale`` at 10 ns
+   left the sequencer idle (``en`` never rose), which we have not explained, so 1 ns stays.
+
+Clock divider back
+   With the image at 1 ns, the clock reaches its bridge through the 10:1 divider again. All
+   six whole runs went through with no ngspice error, and ``measure_ref`` took 343,415
+   iterations at tt, 288,569 at ss_cold and 411,937 at ff_hot, against 454,278, 400,570 and
+   533,234 in the CI run of commit b2451ee, with ``measure_6k`` at 324,371, 276,561 and
+   390,134 (``signoff sim`` of both benches at the three corners, four runs sharing the
+   machine, schematic with the extracted array). At tt ``measure_ref`` read Np 139 and Nref
+   195, ``zratio`` 729 and phase 522, against 139, 194, 730 and 522 without the divider.
+   ``convabsstep=1`` on top of the divider saved only about 1% more in a scratch run on
+   7828be1 and moved Nref by one count, so it is not used.
 
 Double oscillator edges in the whole run
    The figure ``fosc_double_edges`` counts ``fosc`` edges less than 1 us apart anywhere in a

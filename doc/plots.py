@@ -82,7 +82,7 @@ def hold_error(rows, out_dir):
 
 
 def supply(spec_dir, out_dir):
-    path = os.path.join(spec_dir, "measure_ref", "tt", "supply_charge.txt")
+    path = os.path.join(spec_dir, "measure_ref", "tt", "whole", "supply_charge.txt")
     with open(path) as handle:
         samples = [tuple(float(v) for v in line.split()) for line in handle if line.strip()]
     if len(samples) < 1000:

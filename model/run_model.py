@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-"""Model bench: block characterisation, the real-number model and one whole-circuit run.
+"""Whole circuit on the reference load with the model beside it, or the model and its sweep alone.
 
+With no option (the measure_ref bench) it runs the whole circuit on transistors and, at the same
+corner, the block decks and the real-number model on the same load, and prints the transistor
+figures first. With --sweep-only (model_char) it runs the block decks, the model and its sweep.
 Usage: run_model.py [--sweep-only]   (a signoff command bench; reads SIGNOFF_* from the environment)
 """
 
@@ -807,13 +810,15 @@ def main(argv):
         return 2
     sweep_only = bool(argv[1:])
     whole = None
+    rows = []
+    out = {}
     try:
         env = environment()
         folder = env["dir"]
         if not sweep_only:
             whole = start_whole(env, os.path.join(folder, "whole"))
 
-        # blocks, then the model on the reference load and the sweep in one run
+        # blocks, then the model on the reference load (and the sweep) in one run
         params = {}
         params.update(characterise_source(env, folder))
         params.update(characterise_peak(env, folder))
@@ -824,48 +829,47 @@ def main(argv):
         write_parameters(params_path, params, env["corner"], folder)
 
         loads = {"ref": REF_LOAD}
-        loads.update(sweep_loads())
+        if sweep_only:
+            loads.update(sweep_loads())
         results = run_model(os.path.join(folder, "model"), params_path, loads, float(env["vdd"]))
         reference = judge(results["ref"], *REF_LOAD)
         if reference is None:
             raise BenchError(f"model gave no valid figure on the reference load: {results['ref']}")
-        del loads["ref"]
-        rows, misses = sweep_table(results, loads)
-        write_sweep_csv(os.path.join(folder, "sweep.csv"), rows)
 
-        out = {name: params[name] for name in params if not name.startswith(("src_level", "snk_level"))}
-        out["peak_ref_error_mv"] = peak_ref_error
-        out["src_crest_ua"] = params["src_level_8"] * 1e6
-        out["snk_crest_ua"] = params["snk_level_8"] * 1e6
-        out.update({"model_zratio": results["ref"]["zratio"], "model_phase": results["ref"]["phase"],
-                    "model_np": results["ref"]["np"], "model_nref": results["ref"]["nref"],
-                    "model_zmag_err_pct": reference[0], "model_phase_err_pirad": reference[1],
-                    "sweep_points": len(rows), "sweep_misses": misses})
-        valid = [row for row in rows if row["zmag_err_pct"] is not None]
-        if valid:
-            out["sweep_worst_zmag_err_pct"] = max((row["zmag_err_pct"] for row in valid), key=abs)
-            out["sweep_worst_phase_err_pirad"] = max((row["phase_err_pirad"] for row in valid), key=abs)
-
+        # transistor figures first, under the names of the whole-circuit readout
         if whole is not None:
             transistor, whole_cpu = finish_whole(whole, os.path.join(folder, "whole"))
             whole = None
-            out.update({"transistor_zratio": transistor["zratio"], "transistor_phase": transistor["phase"],
-                        "transistor_np": transistor["np"], "transistor_nref": transistor["nref"],
-                        "transistor_zmag_err_pct": transistor["zmag_err_pct"],
-                        "transistor_phase_err_pirad": transistor["phase_err_pirad"],
-                        "transistor_done_clock": transistor.get("done_clock", -1),
-                        "transistor_np_short": transistor["np_short"],
-                        "transistor_nref_short": transistor["nref_short"],
-                        "whole_cpu_s": whole_cpu})
+            first = ("zmag_err_pct", "phase_err_pirad", "zmag_kohm", "zratio", "phase", "np", "nref")
+            out.update({name: transistor[name] for name in first})
+            out.update({name: value for name, value in transistor.items() if name not in first})
+            out["whole_cpu_s"] = whole_cpu
             out["zmag_diff_pct"] = zmag_difference(results["ref"]["zratio"], transistor["zratio"])
             out["phase_diff_pirad"] = reference[1] - transistor["phase_err_pirad"]
+
+        out.update({"model_zratio": results["ref"]["zratio"], "model_phase": results["ref"]["phase"],
+                    "model_np": results["ref"]["np"], "model_nref": results["ref"]["nref"],
+                    "model_zmag_err_pct": reference[0], "model_phase_err_pirad": reference[1]})
+        if sweep_only:
+            del loads["ref"]
+            rows, misses = sweep_table(results, loads)
+            write_sweep_csv(os.path.join(folder, "sweep.csv"), rows)
+            out.update({"sweep_points": len(rows), "sweep_misses": misses})
+            valid = [row for row in rows if row["zmag_err_pct"] is not None]
+            if valid:
+                out["sweep_worst_zmag_err_pct"] = max((row["zmag_err_pct"] for row in valid), key=abs)
+                out["sweep_worst_phase_err_pirad"] = max((row["phase_err_pirad"] for row in valid), key=abs)
+        out.update({name: params[name] for name in params if not name.startswith(("src_level", "snk_level"))})
+        out["peak_ref_error_mv"] = peak_ref_error
+        out["src_crest_ua"] = params["src_level_8"] * 1e6
+        out["snk_crest_ua"] = params["snk_level_8"] * 1e6
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         out["cpu_s"] = usage.ru_utime + usage.ru_stime
     except (BenchError, readout.ReadoutError, OSError, ValueError) as error:
         if whole is not None:
             whole.kill()
             whole.wait()
-        print(f"model: {error}", file=sys.stderr)
+        print(f"run_model: {error}", file=sys.stderr)
         return 1
 
     for row in rows:

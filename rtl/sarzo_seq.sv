@@ -7,7 +7,7 @@
 // divider then forms zratio = 1024 Np / Nref. The counters and result registers sit behind
 // the kit's clock gates (sky130_fd_sc_hd__dlclkp_1), so that each group is clocked only
 // while it can change.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module sarzo_seq (
   input  logic        clk,

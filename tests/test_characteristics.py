@@ -26,8 +26,10 @@ def spec_dir(values, decks, report='{"figures": {"supply_total_ua": 6.5}}'):
     with open(os.path.join(folder, "values.csv"), "w") as handle:
         handle.write(values)
     for bench, text in decks.items():
-        os.makedirs(os.path.join(folder, bench, "tt"))
-        with open(os.path.join(folder, bench, "tt", "run.sp"), "w") as handle:
+        # a bench named as BENCH/SUB keeps its deck in a folder of its own below the corner's
+        bench, _, sub = bench.partition("/")
+        os.makedirs(os.path.join(folder, bench, "tt", sub))
+        with open(os.path.join(folder, bench, "tt", sub, "run.sp"), "w") as handle:
             handle.write(text)
     return folder
 
@@ -53,6 +55,16 @@ class Table(unittest.TestCase):
         self.assertIn("Electrical characteristics, test run", text)
         self.assertEqual(entry(text, ZMAG), ["-1.25", "0.500", "2.00", "-8 to 8", "%", "tt, ss_cold, ff_hot",
                                              "schematic, array extracted"])
+
+    def test_model_beside_the_whole_circuit(self):
+        folder = spec_dir(HEAD + "zmag_ref,tt,1.2,%,schematic\nmodel_zmag,tt,-0.3,%,schematic\n",
+                          {"measure_ref/whole": WHOLE})
+        text = characteristics.table(folder, "r")
+        self.assertEqual(entry(text, ZMAG)[6], "schematic, array extracted")
+        self.assertEqual(entry(text, "model |Z| against the transistors, reference load")[6],
+                         "model against schematic, array extracted")
+        folder = spec_dir(HEAD + "model_char_zmag,tt,0.9,%,schematic\n", {})
+        self.assertEqual(entry(characteristics.table(folder, "r"), "model |Z| error, reference load")[6], "model")
 
     def test_both_orders_and_worst_at_tt(self):
         rows = ["hold_error,tt vpeak=0.05,-0.3,x,schematic", "hold_error,tt vpeak=0.4,0.2,x,schematic",
