@@ -127,6 +127,11 @@ Clock divider back
    195, ``zratio`` 729 and phase 522, against 139, 194, 730 and 522 without the divider.
    ``convabsstep=1`` on top of the divider saved only about 1% more in a scratch run on
    7828be1 and moved Nref by one count, so it is not used.
+   With the divider and the 1 ns image, two high-|Z| loads that had been voided before also
+   ran through at tt and ss_cold with no ngspice error: 34 kOhm alone read -0.02% and +0.53%
+   (Np 663 and 523), and 1 MOhm in parallel with 4.2 nF (38.8 kOhm at 0.488 pi) read -1.25%
+   and -1.88% with a phase error of +0.0026 pi, in 593,000 to 739,000 iterations (scratch
+   decks of the whole circuit under ``signoff sim``, schematic with the extracted array).
 
 Double oscillator edges in the whole run
    The figure ``fosc_double_edges`` counts ``fosc`` edges less than 1 us apart anywhere in a
