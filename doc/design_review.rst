@@ -6,9 +6,11 @@ which the plan fixed. The second found three more in the sequence, which the seq
 handles. A third review read the changed plan that cut the whole-circuit run time (counting
 windows of 1024 clocks with both oscillator edges counted, a faster oscillator, a slower guard
 clock, the electrode return switch and a breakpoint-free bench clock). It worked its cases by
-hand and in small calculations, and simulated no circuit. This table keeps each fault with
-the test or run that covers it today, or the pending row it waits under. "Pending" means the
-part that would show it is not built yet.
+hand and in small calculations, and simulated no circuit. A fourth review read the built
+circuit (commit 7828be1), its netlists, benches, RTL and notes, and each of its faults was
+then shown with scratch runs at tt. This table keeps each fault with the test or run that
+covers it today, or the pending row it waits under. "Pending" means the part that would show
+it is not built yet.
 
 First review
 ------------
@@ -228,5 +230,66 @@ Third review
      - minor, outside the 5 to 40 kOhm range
      - None.
      - Not covered by a test.
+
+Fourth review, of the built circuit
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The comparator's cross pair (w=1.2) against its diodes (w=1, l=1) sat on a pfet bin
+       edge, so the nominal hysteresis was 0.08 mV but a mismatch draw could latch. Over 30
+       seeds of ``zc_char`` the offset sigma was 4.1 mV, and 7 samples had 3.5 to 9.3 mV of
+       hysteresis. 9.3 mV costs 0.021 pi on the reference load's 0.434 mV/us ramp, and on
+       6 kOhm a trip window that straddles the 5.88 mV step moves one edge type by a whole
+       32 us step (0.031 pi). One whole-circuit mismatch sample on the reference load read
+       +0.046 pi.
+     - fails the phase rows over mismatch
+     - ZC_FIX
+     - ZC_COVER
+   * - 24
+     - The converter's and the peak detector's offsets set the spread of |Z|. Over 30 seeds
+       ``osc_char``'s ratio error at 70.7 mV had a sigma of 2.36% and ``peak_hold`` at
+       70.7 mV a held sigma of 1.18 mV, about 2.9% sigma of |Z| on the reference load and
+       twice that at 5 kOhm. Whole-circuit mismatch samples read -2.9, -2.5 and +1.5%.
+     - |Z| yield
+     - Offsets cancelled in the count, and the peak detector's offset cut. Not built yet.
+     - Pending (``zmag_mismatch``).
+   * - 25
+     - The corners record gave crossings of the oscillator before it was rebuilt, so its
+       statement that every row held at every crossing was not shown for the present
+       oscillator, and the comparator and sink change as well.
+     - record not true
+     - Rerun the crossings of every changed block, and the whole circuit at the worst
+       crossing.
+     - CROSS_COVER
+   * - 26
+     - ``ratio_sink`` read 0.91% against its 1% limit, from w=8 l=8 sink units near moderate
+       inversion and a two-unit relay. A source-to-sink gain difference also flows as DC
+       through a capacitive electrode's resistance during the measurement. One whole-circuit
+       mismatch sample on about 1 MOhm in parallel with 4.2 nF read +4.45% against -1.37%
+       nominal.
+     - margin, and |Z| on high-resistance capacitive loads
+     - SINK_FIX
+     - SINK_COVER
+   * - 27
+     - ngspice's Icarus shim voided any run that stepped back by more than 1 ps, the
+       precision of the kit's cell models. Runs on an in-range 34 kOhm load were voided at
+       tt and ss_cold, and four of five mismatch seeds on 1 MOhm in parallel with 4.2 nF at
+       tt, by steps back of up to 961 ps.
+     - whole-circuit runs voided
+     - The sequencer's d_cosim image is compiled at 1 ns precision, from copies of the kit's
+       cell models under ``build/``.
+     - ``make`` checks the precision that the built image declares, and
+       ``tests/test_precision.py`` tests that check; every whole-circuit run of ``make test``
+       must end without an ngspice error. The 34 kOhm and 1 MOhm loads ran through at tt and
+       ss_cold in scratch runs (design notes, "Clock divider back").
 
 .. |Z| replace:: \|Z\|
