@@ -292,6 +292,98 @@ Release at the crest
    charging current is limited by the detector's own mirror to about 0.12 uA (10.4 mV/us into
    about 11.5 pF at tt). The sequencer still releases at Measure + 512.
 
+Comparator
+----------
+
+Hysteresis from a latch ratio
+   The first cut took its hysteresis from a cross-coupled pfet pair of w=1.2 against diode
+   loads of w=1 l=1. w=1 is a bin edge of the kit's pfet model, so the nominal ratio gave
+   almost no feedback, 0.08 mV of hysteresis in ``zc_char`` at tt (schematic). Over 30
+   mismatch samples at tt, with the deck's triangle widened to +-15 mV (schematic), the offset
+   sigma was 4.1 mV and the hysteresis 0.19 to 0.34 mV in 22 samples and 3.5 to 9.3 mV in 7
+   others. With the deck's own +-3 mV triangle, 8 of the 30 samples printed nothing. Each mV
+   of hysteresis adds about 1.15 us to every edge on the reference load, and on 6 kOhm a trip
+   window that straddles a staircase level moves one edge type by a whole 32 us step.
+
+   The comparator now has four stages. The nfet input pair (w=60 l=3, 150 nA a side) works
+   into 2 MOhm strings of res_high_po that hang from one shared pfet diode. The diode only
+   sets the common mode, so no pfet load adds its mismatch to the offset, and the stage has a
+   gain of about 8. A pfet pair on nfet diodes with cross-coupled devices at 0.68 of their
+   width follows, then a pfet pair into an nfet mirror and an output stage that trips near
+   the mirror's own level. The hysteresis is set by about 9 nA, which the output steers to a
+   tap at 1/13 of either load string, so it depends on a current ratio and a resistor ratio
+   only. ``zc_char`` now prints the phase error that each sample's trip points and delays
+   give on the reference load's ramp and on the 6 kOhm staircase, and the rows ``zc_hyst``,
+   ``zc_phase_ref`` and ``zc_phase_6k`` hold every one of 30 seeds at tt.
+
+   ==============================  =======  =======  =======  =======================
+   ``zc_char`` (schematic)         tt       ss_cold  ff_hot   30 seeds at tt
+   ==============================  =======  =======  =======  =======================
+   hysteresis (mV)                 0.41     0.38     0.46     0.38 to 0.44
+   offset (mV)                     0.00     0.00     0.00     sigma 0.72, worst -1.36
+   ramp delay, rising (us)         1.68     1.68     1.70     -1.43 to 4.62
+   ramp delay, falling (us)        2.15     2.15     2.16     -0.72 to 5.25
+   step delay, rising (us)         0.82     0.82     0.82     0.72 to 1.01
+   step delay, falling (us)        1.12     1.12     1.02     1.02 to 1.22
+   ``phase_ref_err_pirad``         0.0037   0.0037   0.0038   0.0035 to 0.0040
+   ``phase_6k_err_pirad``          0.0019   0.0019   0.0018   0.0017 to 0.0020
+   ``idd_ua``                      0.562    0.557    0.567    0.52 to 0.61
+   ==============================  =======  =======  =======  =======================
+
+   The delays run from the true crossing, so the ramp delays hold half the hysteresis over
+   0.434 mV/us (about 0.47 us). Over mismatch they also hold the offset over the ramp, which
+   cancels in the average of both edges. The deck's steps of at most 0.1 us read the delays
+   within 0.04 us of runs at 10 ns (scratch runs at the three corners, schematic). Before the
+   change ``idd_ua`` read 0.598, 0.587 and 0.626 uA at the three corners, and 0.44 to 0.66 uA
+   over the 30 seeds. The ramp delays before were 0.97 and 0.88 us at tt. With the new
+   comparator's parameters the real-number model (``model_char``, block decks on the
+   schematic) reads a phase of 522 on the reference load at tt, ss_cold and ff_hot, 0.0049 pi
+   rad of error, against 518 and 0.0029 pi rad before. The whole-circuit runs have not been
+   repeated with this comparator.
+
+Pfet loads set the offset
+   Our first redesign kept pfet diode loads (w=2 l=1.5) with a cross-coupled pair at 0.7 of
+   their width, an nfet pair of w=8 l=1.5 and a switched hysteresis current. Over 10 mismatch
+   samples of ``zc_char`` at tt (scratch runs, schematic) the hysteresis held between 0.65 and
+   1.0 mV, but the offset sigma was 2.6 mV. The kit's threshold mismatch is 5.9 mV um for a
+   pfet against 3.4 mV um for an nfet, and a pfet load in moderate inversion has about half the
+   gm/I of the weakly inverted input pair, so it passes half its mismatch to the input. Loads
+   large enough for 0.4 mV would have put about 1 pF on each output, and long ones leave the
+   input pair no headroom at ss_cold. The loads are now resistors.
+
+Narrow current sources
+   For the hysteresis current we first took three pfets of w=0.5 l=16 in series at ``vbp``,
+   which by W/L against the 100 nA unit (w=2 l=4) should carry 2 nA. They carried 6.4 nA (an
+   operating point at tt, schematic), and the hysteresis read 3.6 mV. The current now goes into
+   the load strings' taps, where 9 nA from two w=0.5 l=16 nfets moves each trip point by about
+   0.18 mV.
+
+Slow single-ended stage
+   With the resistor stage driving a pfet pair straight into an nfet mirror, the mirror's
+   output had to leave the rail on a few millivolts of drive. ``zc_char`` at tt (scratch run,
+   schematic) then read 2.6 us past the rising trip point and 5.3 us past the falling one. The
+   pfet pair on cross-coupled diodes now comes first, and the mirror stage has 100 nA, which
+   brought the delays past the trip points to about 1.2 and 1.7 us.
+
+Input pair near triode at ss_cold
+   With the shared diode at w=24 l=1.5, ``d1`` sat only 0.11 V above the tail at ss_cold
+   (operating point, schematic), at the edge of saturation for the weakly inverted pair. The
+   diode is now w=48 l=0.6, which leaves 0.17 V there. The second stage's pfet pair sits in its
+   own well, tied to its source, so its tail keeps 0.15 to 0.26 V at the three corners and at
+   the crossings.
+
+Offset of the third stage
+   Over 30 samples at tt (scratch runs, schematic) the offset sigma came out at 0.82 mV, where
+   the first two stages' sensitivities gave 0.54 mV. With the third stage drawn very large it
+   fell to 0.57 mV, so the third stage's mirror (then w=0.7 l=0.8) carried most of the rest.
+   The mirror is now w=1.5 l=1.2, which costs about 0.5 us on the falling edge.
+
+Delay read as hysteresis
+   The slow triangle's delay adds to both trip points. On the present circuit at tt (scratch
+   runs, schematic) a triangle at 0.08 mV/us read 0.66 mV of hysteresis, 0.45 mV at
+   0.02 mV/us, 0.41 mV at 0.012 mV/us, 0.38 mV at 0.005 mV/us and 0.36 mV at 0.00125 mV/us.
+   ``zc_char`` moves at 0.012 mV/us within 6 mV of ``vmid``, so it reads about 0.05 mV high.
+
 Electrode
 ---------
 
