@@ -48,8 +48,8 @@ Peak detector
 Comparator
    ``comp`` rises when ``el`` - ``vmid`` passes the rising trip point and falls below the falling
    one. The crossing is placed between grid points, and ``comp`` follows it after the delay at
-   the bench's ramp of 0.43 mV/us, scaled by the square root of that ramp over the actual slope,
-   and never shorter than the delay at a 5.9 mV step.
+   the bench's ramp of 0.434 mV/us, scaled by the square root of that ramp over the actual slope,
+   and never shorter than the delay at the 5.88 mV step of 6 kOhm.
 
 Converter and oscillator
    f = k x / (1 + 2 td k x) with x = V + voff, where V is the hold voltage, or ``vref`` plus the
@@ -165,10 +165,10 @@ file the model keeps typical values close to the tt run below.
      - trip points
      - ``zc_char``
    * - ``comp_ramp_rise_us``, ``comp_ramp_fall_us``
-     - delay past the trip point at 0.43 mV/us
+     - delay past the trip point at 0.434 mV/us
      - ``zc_char``
    * - ``comp_step_rise_us``, ``comp_step_fall_us``
-     - delay at a 5.9 mV step
+     - delay at the 5.88 mV step of 6 kOhm
      - ``zc_char``
    * - ``osc_gain_hz``, ``osc_offset_mv``, ``osc_td_ns``
      - k, voff and td

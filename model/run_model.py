@@ -54,7 +54,8 @@ NP_WINDOW_US = 1024
 PEAK_PROBE = (544e-6, PEAK_TRACK_END_US * 1e-6)
 PEAK_TRACK_MAX_US = 100.0
 
-COMP_RAMP = 10e-3 / 23.256e-6
+# zc_char's ramp of the reference load through zero (V/s)
+COMP_RAMP = 60e-3 / 138.249e-6
 
 
 class BenchError(Exception):
