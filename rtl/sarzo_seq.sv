@@ -46,6 +46,10 @@ module sarzo_seq (
   localparam int NREF_OPEN    = NP_READ + 32;
   localparam int NREF_CLOSE   = NREF_OPEN + 1024;
   localparam int NREF_READ    = NREF_CLOSE + 64;
+  // The oscillator is told to stop 48 clocks after the last window closes, when both
+  // synchronisers have long shut the counters, and stops on its next falling edge, at most
+  // one period (13.3 us at 75 kHz) later, still ahead of the read.
+  localparam int OSC_STOP     = NREF_READ - 16;
   // The guard clock runs only while the output mirrors may carry the sine: from the start
   // of Wake, because the guard turns the mirrors off 12 us after en without an edge and they
   // need Wake to reach their standby current, to 64 clocks after the last step. It is 1/16
@@ -119,12 +123,14 @@ module sarzo_seq (
   end
 
   // Analog controls
+  logic osc_run, osc_hold;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en      <= 1'b0;
       pk_rst  <= 1'b1;
       pk_trk  <= 1'b0;
-      osc_en  <= 1'b0;
+      osc_run <= 1'b0;
       sel_ref <= 1'b0;
       gclk    <= 1'b0;
       el_rst  <= 1'b0;
@@ -132,7 +138,7 @@ module sarzo_seq (
       en      <= running && !finished;
       pk_rst  <= !running || tick < 14'(PEAK_RELEASE) - 14'd1;
       pk_trk  <= running && tick >= 14'(MEASURE) - 14'd1 && tick < 14'(MEASURE_END) - 14'd1;
-      osc_en  <= running && tick >= 14'(MEASURE_END) - 14'd1 && tick < 14'(NREF_READ);
+      osc_run <= running && tick >= 14'(MEASURE_END) - 14'd1 && tick < 14'(OSC_STOP);
       sel_ref <= running && tick >= 14'(NP_READ) - 14'd1 && tick < 14'(NREF_READ);
       gclk    <= running && tick[3] && tick >= 14'(GUARD_START) && tick < 14'(GUARD_STOP);
 
@@ -142,6 +148,16 @@ module sarzo_seq (
                  || (running && finished) || tail > 5'd1;
     end
   end
+
+  // Oscillator stop
+  // osc_en falls only after a falling fosc edge, because an oscillator stopped at a random
+  // point of its period can cut a pulse short and leave a runt on fosc. The hold clears
+  // while en is low, which reset brings low too, in case fosc has stopped high.
+  always_ff @(negedge fosc or negedge en)
+    if (!en)               osc_hold <= 1'b0;
+    else                   osc_hold <= osc_run;
+
+  assign osc_en = osc_run || osc_hold;
 
   // Return tail counter
   logic tail_clk;

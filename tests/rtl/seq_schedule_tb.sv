@@ -72,8 +72,9 @@ module seq_schedule_tb;
     $display("FAIL sine stopped while tracking");
   end
 
-  // each count is read 64 clocks after its window closes, with the oscillator still
-  // running, and no count moves in the last 16 of those clocks
+  // each count is read 64 clocks after its window closes, the first with the oscillator
+  // still running and the second with it stopped, and no count moves in the last 16 of
+  // those clocks
   logic [12:0] np_late, nref_late;
   always @(posedge clk) begin
     if (dut.running && dut.tick == 14'(dut.NP_READ - 16)) np_late <= dut.np_count;
@@ -86,10 +87,16 @@ module seq_schedule_tb;
     if (dut.running && dut.tick == 14'(dut.NREF_READ)) begin
       check("nref read after its guard", dut.NREF_READ - dut.NREF_CLOSE >= 64);
       check("nref stable before read", dut.nref_count == nref_late);
-      check("oscillator on at nref read", osc_en == 1'b1);
+      check("oscillator stopped at nref read", osc_en == 1'b0 && fosc == 1'b0);
       check("reference still selected at nref read", sel_ref == 1'b1);
       check("en high at nref read", en == 1'b1);
     end
+  end
+
+  // the oscillator stops only with fosc low, and not before the nref read
+  always @(negedge osc_en) if (rst_n) begin
+    check("fosc low as the oscillator stops", fosc == 1'b0);
+    check("oscillator stops after its stop clock", dut.tick >= 14'(dut.OSC_STOP) || !dut.running);
   end
 
   initial begin
@@ -102,6 +109,8 @@ module seq_schedule_tb;
     run(250.5, 200e3, 200e3);
     run(30.5, 800e3, 200e3);
     run(30.5, 920e3, 200e3);
+    // 5 kOhm and the reference at the slowest corner's rates
+    run(30.5, 37.5e3, 75e3);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
