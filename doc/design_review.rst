@@ -292,4 +292,56 @@ Fourth review, of the built circuit
        must end without an ngspice error. The 34 kOhm and 1 MOhm loads ran through at tt and
        ss_cold in scratch runs (design notes, "Clock divider back").
 
+Fifth review, of the oscillator stop
+------------------------------------
+
+The change that stops the oscillator only on a falling ``fosc`` edge went to a fresh
+reviewer with the specification and the changed plan alone. It worked the cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - In the plan as reviewed, ``osc_en`` was held past the Nref read while ``sel_ref``
+       fell at the read, so the converter finished the last period on the held peak. At
+       50 mV at the slow corner (about 37.5 kHz) that half period is 13.3 us, ``en`` falls
+       about 14 us after the read, and it could cut the pulse 0.7 us after it rose.
+     - blocks ``fosc_double_edges_6k``
+     - The oscillator is told to stop 48 clocks after the Nref window closes, on the
+       reference, so it stops within one reference period (13.3 us at 75 kHz) and before
+       the read, 30 us ahead of ``en``.
+     - ``tests/run`` checks that ``fosc`` is low whenever ``osc_en`` falls, that the
+       oscillator has stopped at the Nref read, and runs the schedule at 37.5 and 75 kHz;
+       ``fosc_double_edges_ref`` and ``fosc_double_edges_6k`` at every corner.
+   * - 29
+     - At 50 mV at the slow corner, two ``fosc`` periods of the window synchroniser take up
+       to 53 us, so the Np count is frozen only 11 us before its read at 64 clocks.
+     - costs margin
+     - None. The margin holds down to about 31 kHz, below the 5 kOhm load's rate at every
+       corner.
+     - ``tests/run`` reads both counts stable for 16 clocks before their reads at 37.5 and
+       75 kHz.
+   * - 30
+     - A reset that comes just after a rising ``fosc`` edge clears the hold with ``en`` and
+       forces ``fosc`` low, a runt.
+     - minor
+     - None. An aborted measurement clears its counters, and no whole-circuit run resets
+       in the middle.
+     - Not covered by a test.
+   * - 31
+     - The double-edge rows count ``fosc`` edges closer than 1 us. Near 40 kOhm at the
+       fast corner the oscillator's half period on the held peak is itself about 1 us, so
+       the same figure would flag a correct run there.
+     - minor, for the check
+     - The rows run on the reference load and 6 kOhm, whose half periods are at least
+       3.3 us. A run near 40 kOhm is judged by its count against the analog edges instead.
+     - ``np_edges_ref``; the 34 kOhm and 38.8 kOhm scratch runs (design notes, "Clock divider
+       back").
+
 .. |Z| replace:: \|Z\|

@@ -146,6 +146,22 @@ Double oscillator edges in the whole run
    takes three times the time points. The oscillator has since been rebuilt without a latch
    (Converter and oscillator, "Double edges at coarse steps").
 
+Oscillator stopped in the middle of a pulse
+   With the new comparator, ``measure_6k`` at ss_cold read one double ``fosc`` edge, 23 ns
+   apart at 6.982 ms (``signoff sim`` of the whole circuit, schematic with the extracted
+   array). A rerun that saved the oscillator's nodes showed an ordinary rising edge of
+   ``fosc`` at 6981.99 us and ``osc_en`` falling 36 ns later, so the output stage forced
+   ``fosc`` low again. The sequencer stopped the oscillator on a clock edge, at a random
+   point of its period, so any run whose last rising edge fell within 1 us of that clock
+   gave a runt, roughly one run in ten, and the NOR output stage only decided which way it
+   went. The sequencer now tells the oscillator to stop 48 clocks after the Nref window
+   closes, and ``osc_en`` falls only on the next falling ``fosc`` edge (a flop on that edge,
+   cleared while ``en`` is low), at most one period later and still ahead of the read.
+   ``tests/run`` checks that ``fosc`` is low whenever ``osc_en`` falls. A first version held
+   the oscillator past the read, where ``sel_ref`` turned the converter back to the held
+   peak; a fresh review of the change showed that at 50 mV at the slow corner the last half
+   period (13 us) could then outlast ``en`` and be cut again.
+
 Netlist counters unknown after the clock gates went in
    The first simulation of the routed netlist (``flow/run.sh``, kit functional models) gave
    ``np``, ``nref`` and ``zratio`` as X, while the RTL gave 205, 205 and 1024. The falling-edge
