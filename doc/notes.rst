@@ -239,6 +239,71 @@ Trapezoidal ringing on branch currents
    an error if a read still moves by more than 100 ppm. ``clock_stop`` met the same ringing
    (0.6 uA alternating on the load capacitor once the mirrors snapped off) and also uses Gear.
 
+Sink spread from the relay and the sink units
+   In the CI run of commit b2451ee ``ratio_sink`` read 0.91% against 0.55% for the source.
+   With the mirror currents probed over the same 30 seeds at tt (scratch runs of the schematic
+   with the extracted array), the source mirror spread was 0.46%, the relay of two w=4 l=16
+   units a side 0.67% and the sink mirror of w=8 l=8 units 0.66%, near moderate inversion.
+   Only threshold voltage is drawn per device in the kit's mismatch model, and in strong
+   inversion that gives a spread that falls with channel length and current alone. A relay of
+   eight w=4 l=16 units a side still read 0.39%. Each relay unit is now two w=5 l=20 pfets in
+   series, four a side, and each sink unit two w=3 l=15 nfets in series at a W/L of 0.1. The
+   30 seeds of ``sine_match`` then read 0.35% for ``ratio`` and 0.37% for ``ratio_sink``
+   (``signoff sim signoff/sarzo.toml sine_match --corner tt``, schematic).
+
+Gain difference set by the source
+   The source and sink gains of a sample differ by ``gain_diff_pct``, and its sigma is about
+   1.2 times the spread of the two mirror paths together, because each standby output carries
+   its mirror's error at twice the gm/I. The 30 seeds read 1.15% before the change. With the
+   source's w=4 l=16 units kept, they read 0.76% with relay units of two w=4 l=16 pfets and
+   sink units of one w=2 l=20 nfet, and 0.58% with the relay as now and sink units of two
+   w=4 l=20 nfets (scratch runs of the schematic at tt). The source units are now w=5 l=20
+   as well, and ``gain_diff`` reads 0.55% on the 30 seeds against its limit of 0.7%. Over 120
+   seeds it reads 0.58%, with 0.36% from the source mirror, 0.24% from the relay and 0.26%
+   from the sink mirror (scratch run, schematic).
+
+Sink mirror out of saturation at ss_cold
+   With sink units of W/L 0.1 and the old ``vcn`` of two l=12 nfets, the output units sat at
+   0.181 V with el at 0.45 V, just under their saturation voltage of 0.184 V (ss_cold, scratch
+   run of the schematic). ``vcn`` now comes from four l=12 nfets and leaves 0.27 V across the sink
+   mirror, where its upper nfets saturate at 0.13 to 0.16 V over the corners, and the cascodes
+   keep 0.18 V at ss_cold.
+
+Slow start with the long units
+   The long units hold about 7 pF (gp) and 5 pF (gr) below threshold, and the 50 nA standby
+   alone brought ``el`` within 10 nA of its standby level only 202 us after ``en`` (standby
+   only, scratch run at tt, schematic), where the first step comes 127 us after ``en``. Until
+   ``therm0`` first rises, one more bias unit from ``vbn`` now pulls each pfet mirror gate
+   down, and ``sine_steps`` reads its worst step error away from step 0. ``sine_match`` turns
+   every branch on at once, so the boost stays off there and ``el`` settles within 100 ppm about
+   240 us after ``en``, 100 us before the first read.
+
+Sink left on after the clock stops
+   ``clock_stop`` read 11.0 nA and ``guard_trip`` 11.9 and 12.2 nA at tt (limit 10 nA,
+   schematic). The middle nodes of the sink units kept the channel charge and fell to about
+   -0.3 V as ``gn`` went to 0, and refilled from ``el`` through the cascodes. A slower gate
+   (``xoffn`` at l=16) gave 10.3 nA. ``vcn`` and ``nm2`` are now grounded with ``gn``, so the
+   charge comes from ``vss``, and the benches read 1.2 nA and at most 0.48 nA at the three
+   corners.
+
+Kick and handover with the larger gates
+   The kick capacitors were sized at tt to the new gate charge (``xkp`` and ``xkn`` 13.2 um
+   square, ``xkr`` 10 um square). The gates now settle through time constants of about 5 us
+   at step 0, so the kick's error over corners shows for longer. ``sine_steps`` reads a 10%
+   settling of 0.48, 5.6 and 11.6 us at tt, ss_cold and ff_hot, against 0.32, 3.5 and 4.9 us
+   before, and a half-level crossing of 0.38, 0.47 and 0.36 us, against 0.22, 0.27 and 0.23 us
+   (schematic). Driving ``xkr`` from a slow copy of ``sign`` changed neither figure.
+
+Charge left by the slower sink
+   The sink path now follows a step about 3.2 us late over a quarter wave, against 0.9 us
+   before (``sine_steps`` waveform at tt, scratch run of the schematic). The sine stops at the
+   sink's crest, so ``sine_charge`` reads ``sine_left_mv`` of 3.31, 3.74 and 3.41 mV at tt,
+   ss_cold and ff_hot, against -0.10, -0.39 and -0.09 mV before (limit 4 mV, schematic), and
+   3.00 to 3.77 mV at the five crossings. A sink of single w=2 l=20 units read 2.10 mV at tt
+   but would raise the expected sigma of ``gain_diff_pct`` from about 0.58% to 0.65%, and a
+   relay of two w=4 l=16 pfets in series read 2.65 mV. The closed return switch takes this
+   charge away, and 50 us after it opens at most 0.10 mV is left over the 30 seeds.
+
 Clock guard
 -----------
 
