@@ -62,7 +62,7 @@ unit: all
 
 # each block's shortest bench at the crossings of the supply, temperature and process
 # ranges, outside CI; doc/corners.rst keeps the results
-CROSSING_BENCHES ?= sine_steps sine_match peak_hold loop_peak zc_char loop_v2i osc_char startup powerdown sine_charge
+CROSSING_BENCHES ?= sine_steps sine_match peak_hold loop_peak zc_char loop_v2i osc_char startup powerdown sine_charge el_switch guard_trip clock_stop
 crossings: all layout
 	mkdir -p build/crossings
 	$(SIGNOFF) sim build/crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 \
