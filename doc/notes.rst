@@ -518,7 +518,7 @@ Charge left after the sine
    then read -2.15, -2.11 and -2.12 mV at tt, ss_cold and ff_hot.
 
 Mismatch leaves charge too
-   Over the 30 samples of ``sine_match`` at tt, the source and sink gains (its ``ratio`` and
+   With the first sink mirror (w=8 l=8 units), over the 30 samples of ``sine_match`` at tt, the source and sink gains (its ``ratio`` and
    ``ratio_sink`` per sample) differ with a sigma of 0.92 %, about 135 pC or 17 mV on 8.15 nF after
    each measurement. The ``electrode_charge`` row runs without mismatch and does not see this.
    A return switch in ``sine_unfold`` now ties ``el`` to ``vmid`` while ``el_rst`` is high, after
