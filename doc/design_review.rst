@@ -252,8 +252,16 @@ Fourth review, of the built circuit
        32 us step (0.031 pi). One whole-circuit mismatch sample on the reference load read
        +0.046 pi.
      - fails the phase rows over mismatch
-     - ZC_FIX
-     - ZC_COVER
+     - Redesigned. The input pair (w=60 l=3) works into 2 MOhm ``res_high_po`` loads that hang
+       from one shared pfet diode, so no pfet load adds offset. About 9 nA, steered by the
+       output into a tap at 1/13 of either load, sets the hysteresis by a current and a
+       resistor ratio. The later stages have cross-coupled devices at 0.68 of their diodes,
+       so they cannot latch.
+     - ``zc_char`` sweeps +-20 mV and computes each sample's phase error on the 6 kOhm
+       staircase and on the reference load's ramp. Rows over 30 seeds at tt: ``zc_hyst``
+       (at most 1 mV), ``zc_phase_6k`` and ``zc_phase_ref`` (within 0.01 pi); the same phase
+       figures without mismatch at every corner; ``phase_ref`` and ``phase_6k`` at every
+       corner.
    * - 24
      - The converter's and the peak detector's offsets set the spread of |Z|. Over 30 seeds
        ``osc_char``'s ratio error at 70.7 mV had a sigma of 2.36% and ``peak_hold`` at
@@ -269,7 +277,8 @@ Fourth review, of the built circuit
      - record not true
      - Rerun the crossings of every changed block, and the whole circuit at the worst
        crossing.
-     - CROSS_COVER
+     - ``make crossings`` (every block bench at the five crossings) and one whole-circuit
+       run at ff_rchigh and ff_1v7_hot, in the corners record.
    * - 26
      - ``ratio_sink`` read 0.91% against its 1% limit, from w=8 l=8 sink units near moderate
        inversion and a two-unit relay. A source-to-sink gain difference also flows as DC
@@ -277,8 +286,13 @@ Fourth review, of the built circuit
        mismatch sample on about 1 MOhm in parallel with 4.2 nF read +4.45% against -1.37%
        nominal.
      - margin, and |Z| on high-resistance capacitive loads
-     - SINK_FIX
-     - SINK_COVER
+     - The sink units are two w=3 l=15 nfets in series, the relay four units a side of two
+       w=5 l=20 pfets in series, and the source units w=5 l=20, so every mirror unit is long
+       and in strong inversion, where the kit's threshold mismatch falls with length.
+     - ``ratio_sink`` and ``ratio_sigma`` (30 seeds), and ``gain_diff``, the sigma of
+       the source less the sink gain over 30 seeds (at most 0.7%, which leaves under 1% of
+       |Z| at 3 sigma on the reference load). The capacitive load's DC waits under
+       ``zmag_mismatch``.
    * - 27
      - ngspice's Icarus shim voided any run that stepped back by more than 1 ps, the
        precision of the kit's cell models. Runs on an in-range 34 kOhm load were voided at

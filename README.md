@@ -156,7 +156,7 @@ Two command benches judge it, and no corner bears on them, and the project's own
 - `flow` takes the sequencer through the stock OpenROAD flow on sky130hd (`flow/run.sh`),
   with CORNERS = slow fast and a 5% derate, through detailed route and short of `make lvs`,
   and reads the current from the routed netlist with the activity of one measurement.
-- `tests/run` keeps the directed schedule test and the done-clock test in Icarus (not a signoff bench).
+- `tests/run` keeps the directed schedule test and the done-clock test in Icarus (not a signoff bench). The schedule test also checks that the oscillator stops only with `fosc` low, 48 clocks after the Nref window closes and before the read, at rates down to 37.5 kHz on the peak and 75 kHz on the reference.
 
 ### Planted faults
 
@@ -185,9 +185,9 @@ on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | compiles the sequencer for d_cosim |
+| `make` | compiles the sequencer for d_cosim at 1 ns precision and checks the precision of the built image |
 | `make layout` | draws the unit array into `build/layout/sine_array.gds` |
-| `make measure` | the whole circuit at typical on the reference load, printing \|Z\| and phase |
+| `make measure` | the whole circuit at typical on the reference load, printing \|Z\| and phase first, then the model's figures beside them |
 | `make test` | builds, runs `signoff run` on each configuration in `signoff/`, then the project's own tests (`tests/run`) |
 | `make crossings` | each block's shortest bench at the five crossings, outside CI |
 | `bash flow/run.sh` | the sequencer through the stock OpenROAD flow in `build/flow`, printing its slack, route violations and supply current (the `flow` bench) |
@@ -202,8 +202,8 @@ CI (`.ci/run`) installs what it needs and runs `make test`.
 |---|---|
 | `spice/` | one subcircuit a file: the leaves `sine_array`, `sine_unfold`, `bias`, `peak_det`, `zc_comp`, `v2i`, `relax_osc`, `clk_guard`, and the parents `sine_gen` and `sarzo_core` |
 | `layout/` | the Magic script of the unit array and the script that draws its picture |
-| `rtl/` | the sequencer `sarzo_seq` and its Icarus command file with the kit's clock-gate model |
-| `model/` | the real-number model of the analog core and its testbench, the `model` bench and the sweep's configuration and record |
+| `rtl/` | the sequencer `sarzo_seq`, its Icarus command files (the kit's clock-gate model for the tests, a 1 ns copy of it for d_cosim) and the precision check of the built image |
+| `model/` | the real-number model of the analog core and its testbench, the command of the `measure_ref` and `model_char` benches, and the sweep's configuration and record |
 | `flow/` | the sequencer's flow configuration, constraints, run script, activity testbench and report scripts |
 | `benches/` | ngspice decks, the whole-circuit harness, the readout of its result bits and the sequencer's self-checking bench |
 | `signoff/` | the configuration, its locked limits and the pending list |
