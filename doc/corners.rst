@@ -42,16 +42,17 @@ ran each block's shortest bench once, outside CI, at five crossings:
      - 70 C
 
 ``make crossings`` writes the configuration (``benches/crossings.py`` adds these corners to
-the locked limits and ``signoff/sarzo.toml``) and runs the benches with ``signoff sim``, with
-mismatch left out. Every figure below comes from those runs, on the schematic with the unit
-array extracted from its layout, and every row held at every crossing.
+the locked limits and ``signoff/sarzo.toml``) and runs every block bench with ``signoff sim``,
+with mismatch left out. Every figure below comes from those runs on commit c50c769, on the
+schematic with the unit array extracted from its layout, and every row held at every
+crossing.
 
 Block benches
 -------------
 
 Each cell gives the worst value over the five crossings and, in parentheses, the crossing
 where it fell. The last column gives the worst at tt, ss_cold and ff_hot for comparison, from
-the CI run of commit e934688 that the README names.
+the CI run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -65,12 +66,12 @@ the CI run of commit e934688 that the README names.
    * - ``sine_steps``
      - largest step error into -0.4 and +0.4 V
      - at most 2% of peak
-     - 0.71% (ff_rchigh)
-     - 0.71% (ff_hot)
+     - 0.67% (ff_rchigh)
+     - 0.67% (ff_hot)
    * - ``sine_match``
      - peak-to-input ratio, source and sink, no mismatch
      - 10
-     - 9.995 to 10.004
+     - 9.995 to 10.002
      - run at tt only, with mismatch
    * - ``peak_hold``
      - held error over its allowance, 50 to 400 mV
@@ -83,25 +84,26 @@ the CI run of commit e934688 that the README names.
      - 70.3 deg (ss_rclow)
      - 72.1 deg (ff_hot)
    * - ``zc_char``
-     - hysteresis, offset and delay at 0.43 mV/us
-     - no row
-     - 0.078 mV, 5.1 uV, 0.995 us (tt_1v7_hot, ff_1v7_hot)
-     - not run in CI, since no row uses it
+     - hysteresis, and the phase error its trip points and delays give on the reference
+       load's ramp and the 6 kOhm staircase
+     - 1 mV, 0.01 pi rad
+     - 0.38 to 0.46 mV, 0.0039 pi (tt_1v7_hot), 0.0019 pi (ss_rclow)
+     - 0.38 to 0.46 mV, 0.0038 pi (ff_hot), 0.0019 pi (tt)
    * - ``sine_charge``
      - what the sine leaves on 8.15 nF as the return switch closes
      - within 4 mV
-     - -0.36 mV (ss_rclow)
-     - -0.39 mV (ss_cold)
+     - 3.77 mV (tt_1v7_hot)
+     - 3.74 mV (ss_cold)
    * - ``sine_charge``
      - left 50 us after the return switch opens
      - within 2 mV
-     - -0.0022 mV (ff_rchigh)
-     - -0.0023 mV (ff_hot)
+     - 0.051 mV (ss_rclow)
+     - 0.051 mV (ss_cold)
    * - ``el_switch``
      - open switch leakage, reset from 20 to 0.2 mV, injection
      - 100 pA, 1000 us, 0.5 mV
-     - 2.0 pA, 146 us (ss_rclow), -0.0015 mV
-     - 2.0 pA, 146 us, -0.0015 mV
+     - 2.0 pA (ff_rchigh), 146 us (ss_rclow), -0.0016 mV
+     - 2.0 pA, 146 us (ss_cold), -0.0016 mV
    * - ``guard_trip``
      - last guard clock edge to the mirrors off
      - 9 to 16 us
@@ -110,14 +112,20 @@ the CI run of commit e934688 that the README names.
    * - ``guard_trip``
      - ``el`` current 20 us after the last edge
      - at most 10 nA
-     - 0.92 nA (tt_1v9_cold)
-     - 0.91 nA
+     - 0.47 nA (tt_1v9_cold)
+     - 0.48 nA (tt)
+   * - ``clock_stop``
+     - ``el`` current 20 us after the clock stops at the crest
+     - at most 10 nA
+     - 1.60 nA (tt_1v9_cold)
+     - 1.39 nA (ss_cold)
    * - ``osc_char``
-     - oscillator at 100 mV, threshold delay, ratio errors at 70.7, 50 and 400 mV
+     - oscillator at 100 mV, threshold delay, ratio errors at 50 and 400 mV
      - 15 ns, 2%
-     - 77 kHz (ff_rchigh) to 130 kHz (ss_rclow), 4.2 ns (ff_1v7_hot), +0.26%, +0.70%
-       (ff_rchigh), -0.33% (ff_1v7_hot)
-     - 78 kHz (ss_cold) to 128 kHz (ff_hot), -5.5 ns, +0.58%, +1.08%, +0.42% (ff_hot)
+     - 74.7 kHz (ff_rchigh) to 127 kHz (ff_1v7_hot), 1.6 ns (ff_rchigh), +0.66% (ss_rclow),
+       -0.07% (ff_rchigh)
+     - 75.4 kHz (ss_cold) to 126 kHz (ff_hot), 4.1 ns (ss_cold), +0.72% (ss_cold),
+       -0.18% (ss_cold)
    * - ``loop_v2i``
      - phase margin
      - at least 45 deg
@@ -126,8 +134,8 @@ the CI run of commit e934688 that the README names.
    * - ``startup``
      - enable to settled bias and a running oscillator
      - at most 100 us
-     - 86.9 us (ss_rclow)
-     - 87.6 us (ss_cold)
+     - 77.4 us (ss_rclow)
+     - 78.0 us (ss_cold)
    * - ``powerdown``
      - supply current with ``en`` low at 70 C (stretch)
      - at most 100 nA
@@ -137,43 +145,64 @@ the CI run of commit e934688 that the README names.
 What the crossings show
 -----------------------
 
-No block stopped working at a crossing. Two came a little closer to a limit than at the
-signed-off corners. The guard's trip time spreads from 11.05 to 12.76 us against 11.68 to
-12.26 us, which still leaves 3 us over the 8 us between guard clock edges and 3 us under the
-16 us row. The held-peak error reaches 0.39 of its allowance at ss_rclow against 0.37 at
-ss_cold. Neither needed a new row, since the existing rows hold both with margin.
+No block stopped working at a crossing. Three came closer to a limit than at the signed-off
+corners. The charge that the sine leaves as the return switch closes reaches 3.77 mV at
+tt_1v7_hot against its 4 mV row, because the long sink units follow each step about 3 us
+late; the return switch then takes it away, and at most 0.051 mV is left 50 us after it
+opens. The oscillator is slowest at ff_rchigh (74.7 kHz at 100 mV), where the sequencer's
+wait for its last falling edge (at most 13.4 us) still ends before the Nref read. The guard's
+trip time spreads from 11.05 to 12.76 us, which leaves 3 us over the 8 us between guard clock
+edges and 3 us under the 16 us row. None needed a new row, since the existing rows hold each
+of them.
 
-Whole circuit at the worst crossing
------------------------------------
+Whole circuit at the worst crossings
+------------------------------------
 
-ff_rchigh came out worst among the crossings for the figures that feed |Z|: the largest step
-error, the slowest oscillator (77 kHz at 100 mV, so the fewest counts) and the largest ratio
-error at 50 mV. One ``measure_ref`` run there, outside CI with ``signoff sim``, read:
+ff_rchigh came out worst among the crossings for the figures that feed |Z| (the slowest
+oscillator, so the fewest counts, and the largest step error), and the ff crossings for the
+phase, which is worst at ff_hot among the corners. One ``measure_ref`` run at ff_rchigh and
+one at ff_1v7_hot, outside CI with ``signoff sim``, read:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14
+   :widths: 30 14 14 14
 
    * - Figure
      - Limit
      - ff_rchigh
+     - ff_1v7_hot
    * - magnitude error, reference load
      - within 8%
-     - -2.35% (Np 112, Nref 162)
+     - +1.10% (Np 108, Nref 151)
+     - -1.11% (Np 182, Nref 260)
    * - phase error (pi rad)
      - within 0.02
-     - +0.0049
+     - +0.0107
+     - +0.0112
+   * - model |Z| against the transistors
+     - within 2%
+     - -0.41%
+     - +1.68%
    * - supply current, worst phase
      - at most 12 uA
-     - 4.72 uA
+     - 4.87 uA
+     - 4.79 uA
    * - clock edge on which ``done`` rises
+     - 6996
      - 6996
      - 6996
    * - Np less the ``fosc`` edges seen on the analog side
      - within 3
      - 0
+     - 0
+   * - ``fosc`` edges less than 1 us apart
+     - none
+     - 0
+     - 0
 
-That run took 850 s of CPU (65,366 time points, 430,070 Newton iterations), with the
-schematic and the extracted unit array.
+The runs took 549 and 743 s of CPU (54,036 and 60,230 time points, 314,970 and 422,880 Newton
+iterations), with the schematic and the extracted unit array, two runs sharing the machine
+with a CI run. The phase there is above the stretch row's 0.01 pi, as it is at ff_hot (see
+the pending list).
 
 .. |Z| replace:: \|Z\|

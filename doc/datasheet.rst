@@ -7,7 +7,7 @@ voltage peak, converts it to an oscillator count, and times the voltage zero cro
 against the current crossings. The sine comes from a 1 uA input current copied by an array of
 matched nfet units and steered in thermometer order, so it needs no ROM or DAC. One
 measurement takes 6996 clocks of 1 MHz and draws less than 5 uA from the analog supply
-(4.70 uA at tt in the CI run of commit b2451ee, schematic with the extracted array).
+(4.70 uA at tt in the CI run of commit c50c769, schematic with the extracted array).
 
 Block diagram
 -------------
@@ -47,7 +47,8 @@ at its crest and runs two periods to settle, and over the next 2304 clocks the p
 tracks three positive half periods while the sequencer times four voltage crossings. The sine
 stops on a current zero crossing, the return switch closes, and the oscillator is counted for
 1024 clocks on the held peak (Np) and for 1024 clocks on ``vref`` (Nref), both of its edges
-counted. The divider then forms the results and ``done`` rises on clock 6996 after the start.
+counted. The oscillator is told to stop 48 clocks after the Nref window closes and stops on
+its next falling edge, so its last pulse is never cut short. The divider then forms the results and ``done`` rises on clock 6996 after the start.
 
 .. list-table:: Results
    :header-rows: 1
