@@ -137,14 +137,17 @@ rusage, with the runs of the spec check sharing eight cores):
 The spec check of `signoff/sarzo.toml` took 1068 s of wall time, and `.ci/run` 22.9 minutes
 of wall time and 155 CPU minutes in all (`/usr/bin/time` around it on a clean clone with an
 empty HOME, eight cores, two other whole-circuit runs sharing the machine for its first
-minutes), against 41.6 minutes and 269 CPU minutes in the CI run of commit b2451ee. Three
+minutes), against 41.6 minutes and 269 CPU minutes in the CI run of commit b2451ee. A second
+clean-clone run of `.ci/run` on commit 8a38091 (the same circuits, benches and rows, with only
+documents changed), alone on the machine, took 23.8 minutes and 164 CPU minutes and gave the
+same figures. Three
 changes brought it down. The sequencer's d_cosim image is compiled at 1 ns precision, which
 lets the clock reach its bridge through a 10:1 divider without the time reversals that it
 gave at 1 ps (338,222 iterations at tt against 454,278). `measure_ref` runs the block decks
 and the model beside its whole-circuit run, so one transistor run a corner serves both, and
 the separate model bench and its three whole runs are gone. A whole-circuit run must finish
 within 10 minutes of one core, which the ff_hot runs and `measure_6k` at tt miss, and
-`make test` is still a little over 150 core-minutes (pending `whole_run_time`). The counts of
+`make test` is still over 150 core-minutes (pending `whole_run_time`). The counts of
 time points and iterations do not depend on the machine, so they are the figures to compare
 between runs.
 
