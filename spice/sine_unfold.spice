@@ -223,7 +223,9 @@ xoffa iin enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 * Until the first step, one more bias unit pulls each pfet mirror gate down from vdd. The
 * long units hold about 7 pF (gp) and 5 pF (gr) below threshold, which the 50 nA standby
 * alone takes some 150 us to move, and the sink gate charges only once gr is down. therm0
-* is high from the first step to the last, so the boost never runs with the sine.
+* is high from the first step to the last, so the boost never runs with the sine. It runs
+* again after the last step, with the return switch closed, until the guard turns the
+* mirrors off about 76 us later.
 xbsp bpa vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xbtp bpb thermb0 bpa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 xbrp gp run bpb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
