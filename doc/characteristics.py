@@ -30,7 +30,8 @@ ROWS = [
     ("done_clock_ref", "clock edge of done after start"),
     ("supply_current", "analog supply current less the delivered current"),
     ("logic_current", "sequencer supply current during a measurement"),
-    ("step_error", "largest sine step error, el at vmid +-0.4 V"),
+    ("step_error", "largest sine step error, el at vmid +-0.4 V, each step's settled current"
+                   " (read 0.2 us before the next step) against 10 uA sin((k + 1/2) pi/16)"),
     ("ratio_sigma", "peak-to-input current ratio, sigma/mean over mismatch"),
     ("ratio_sink", "peak-to-input current ratio while sinking, sigma/mean over mismatch"),
     ("gain_diff", "source less sink peak-to-input ratio, sigma over mismatch"),

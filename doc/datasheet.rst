@@ -154,7 +154,8 @@ Electrical characteristics and from the model sweep's record.
 .. figure:: sine_steps.png
 
    Current into ``vmid`` + 0.4 V through one period, and each step's error against
-   10 uA sin((k + 1/2) pi/16) (``sine_steps`` at tt, schematic with the extracted array).
+   10 uA sin((k + 1/2) pi/16). Each level is the step's settled current, read 0.2 us
+   before the next step (``sine_steps`` at tt, schematic with the extracted array).
 
 .. figure:: hold_error.png
 

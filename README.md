@@ -61,7 +61,7 @@ with its plots.
 | Model \|Z\| against the transistors, reference load | within 2% | +0.97% | +0.97% | -0.14% | `measure_ref` |
 | Model sweep points outside 8% or 0.02 pi rad, of 56 (stretch) | none | 0 | 0 | 0 | `model_char` |
 | Phase error, reference load (stretch, pi rad) | within 0.01 | +0.0097 | +0.0097 | **+0.0117, missed** | `measure_ref` |
-| Largest step error into -0.4 V and +0.4 V (% of peak) | at most 2 | 0.61, 0.63 | 0.56, 0.57 | 0.63, 0.67 | `sine_steps` |
+| Largest step error into -0.4 V and +0.4 V, each step's settled current (read 0.2 us before the next step) against 10 uA sin((k + 1/2) pi/16) (% of peak) | at most 2 | 0.61, 0.63 | 0.56, 0.57 | 0.63, 0.67 | `sine_steps` |
 | Sigma over mean of the peak-to-input ratio, 30 seeds, source | below 1% | 0.35% | | | `sine_match` |
 | The same, sink | below 1% | 0.37% | | | `sine_match` |
 | Sigma of the source less the sink gain, 30 seeds | at most 0.7% | 0.55% | | | `sine_match` |
