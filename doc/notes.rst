@@ -193,6 +193,15 @@ Flow run time
    cells. Pin access alone takes 42 to 47 s, once in global and once in detailed routing, and
    detailed routing needs four to seven iterations of 20 to 30 s. Both stay in the stock flow.
 
+Whole-circuit runs past their time-out
+   A clean-clone CI run of commit 50baa29 (circuits and benches as in commit c50c769) failed
+   with the ff_hot runs of ``measure_ref`` and ``measure_6k`` stopped at the 40-minute bench
+   time-out. The host was slower. The tt run of ``measure_6k`` took 2027 s for 322,024
+   iterations, against 661 s for 321,831 in the CI run of commit c50c769, and the other
+   finished whole runs were slower by the same factor of about 3. Both whole-circuit benches
+   now have 80 minutes, about twice the slowest run seen. The 10-minute goal of a whole run is
+   unchanged and still missed.
+
 Real-number model
 -----------------
 
