@@ -147,9 +147,13 @@ gave at 1 ps (338,222 iterations at tt against 454,278). `measure_ref` runs the 
 and the model beside its whole-circuit run, so one transistor run a corner serves both, and
 the separate model bench and its three whole runs are gone. A whole-circuit run must finish
 within 10 minutes of one core, which the ff_hot runs and `measure_6k` at tt miss, and
-`make test` is still over 150 core-minutes (pending `whole_run_time`). The counts of
-time points and iterations do not depend on the machine, so they are the figures to compare
-between runs.
+`make test` is still over 150 core-minutes (pending `whole_run_time`).
+
+A clean-clone run of `.ci/run` on commit e286ff6, on a slower host, took 65.7 minutes and
+436 CPU minutes and gave the same figures again. Its whole-circuit runs read the same
+iteration counts in 1497 to 2397 s each, so the whole-circuit benches have an 80-minute
+time-out. The counts of time points and iterations do not depend on the machine, so they are
+the figures to compare between runs.
 
 ### Real-number model
 
